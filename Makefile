@@ -1,0 +1,38 @@
+# loipix build, sign-off and tests
+
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
+
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables sizes signoff test check pending plots tolerance clean
+
+all: tables
+
+tables: build/tables/nmos_27C.npz
+
+build/tables/nmos_27C.npz: loipix/tables.py loipix/spice.py
+	$(PYTHON) -m loipix.tables
+
+sizes: tables
+	$(PYTHON) -m loipix.size_csa
+	$(PYTHON) -m loipix.size_disc
+	$(PYTHON) -m loipix.size_dac
+
+signoff: tables
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+check:
+	@bash scripts/check.sh
+
+clean:
+	rm -rf build

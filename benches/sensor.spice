@@ -1,0 +1,25 @@
+* loipix sensor model: collection electrode, leakage and test charge
+
+.subckt loipix_sensor IN params: charge_e=0 start=1u ileak=0
+Cdetector IN 0 2f
+
+* leakage
+Ileak IN 0 {ileak}
+
+* Shot noise of the leakage, 2 q ileak, as the thermal noise of 2 UT/ileak. The resistor
+* goes to a copy of the DC level of IN so that it carries no DC current, and tc1 keeps
+* 4kT/R at 2 q ileak at every temperature. A resistance written with temper is noiseless
+* in ngspice, so temper must not appear here.
+Rshot IN quiet r={2*1.380649e-23*300.15/(1.602176634e-19*max(ileak,1e-18))} tc1={1/300.15}
+Equiet quiet 0 held 0 1
+Rhold IN held 1e12 noisy=0
+Chold held 0 1
+
+* test charge, 1 ns edges and 1 ns flat top
+Isignal IN 0 PWL(0 0 {start} 0 {start+1n} {charge_e*1.602176634e-19/2n} {start+2n} {charge_e*1.602176634e-19/2n} {start+3n} 0)
+.ends
+
+* one more test charge on the same electrode
+.subckt loipix_charge IN params: charge_e=0 start=1u
+Isignal IN 0 PWL(0 0 {start} 0 {start+1n} {charge_e*1.602176634e-19/2n} {start+2n} {charge_e*1.602176634e-19/2n} {start+3n} 0)
+.ends

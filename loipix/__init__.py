@@ -1,0 +1,1 @@
+"""loipix pixel front end: sizing, measurement, trim and model code."""

@@ -1,0 +1,96 @@
+"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, generated from the kit with ngspice.
+
+Run as `python3 -m loipix.tables` to write build/tables/{device}_{temp}C.npz. Each file holds,
+per length and drain voltage, the gate sweep with ID, gm, gds and Cgg of a 1 um wide device.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from loipix import spice
+
+LENGTHS_UM = [0.13, 0.3, 0.5, 1.0, 2.0, 5.0, 10.0]
+VDS = [0.1, 0.3, 0.6]
+TEMPS = [0, 27, 70]
+WIDTH_UM = 1.0
+STEP = 0.005
+OUT = Path("build/tables")
+
+
+def deck(device, temp):
+    sign = -1 if device == "pmos" else 1
+    lines = [f"gm/ID table {device} {temp} C", spice.header("tt", temp), f"vg g 0 0"]
+    probes = []
+    for i, length in enumerate(LENGTHS_UM):
+        for j, vds in enumerate(VDS):
+            name = f"m{i}_{j}"
+            lines.append(f"vd{name} d{name} 0 {sign * vds}")
+            lines.append(f"x{name} d{name} g 0 0 sg13_lv_{device} w={WIDTH_UM}u l={length}u ng=1")
+            for quantity in ("ids", "gm", "gds", "cgg"):
+                probes.append(f"@n.x{name}.nsg13_lv_{device}[{quantity}]")
+    lines += [".control", "save " + " ".join(probes),
+              f"dc vg 0 {sign * 1.2} {sign * STEP}",
+              f"wrdata table.txt " + " ".join(probes), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def generate(device, temp, folder=OUT):
+    work = folder / f"{device}_{temp}C"
+    spice.run(deck(device, temp), work)
+    vgs, values = spice.read_wrdata(work / "table.txt", 4 * len(LENGTHS_UM) * len(VDS))
+    shape = (len(vgs), len(LENGTHS_UM), len(VDS), 4)
+    values = values.reshape(shape)
+    np.savez(folder / f"{device}_{temp}C.npz", vgs=np.abs(vgs), length_um=LENGTHS_UM, vds=VDS,
+             width_um=WIDTH_UM, id=np.abs(values[..., 0]), gm=np.abs(values[..., 1]),
+             gds=np.abs(values[..., 2]), cgg=np.abs(values[..., 3]))
+
+
+class Table:
+    """One device at one temperature; look-ups at a length and drain voltage on the grid."""
+
+    def __init__(self, device, temp=27, folder=OUT):
+        path = Path(folder) / f"{device}_{temp}C.npz"
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing; run `make tables` first")
+        data = np.load(path)
+        self.vgs = data["vgs"]
+        self.lengths = list(data["length_um"])
+        self.vds = list(data["vds"])
+        self.width_um = float(data["width_um"])
+        self.data = {key: data[key] for key in ("id", "gm", "gds", "cgg")}
+
+    def _column(self, key, length_um, vds):
+        return self.data[key][:, self.lengths.index(length_um), self.vds.index(vds)]
+
+    def at_gm_id(self, gm_id, length_um, vds=0.3):
+        """Vgs, ID per um, gm/gds and Cgg per um where gm/ID first falls to gm_id."""
+        current = self._column("id", length_um, vds)
+        gm = self._column("gm", length_um, vds)
+        ratio = gm / np.maximum(current, 1e-30)
+        ok = current > 1e-15
+        peak = int(np.argmax(np.where(ok, ratio, 0)))
+        falling = ratio[peak:]
+        if gm_id > falling[0] or gm_id < falling[-1]:
+            raise ValueError(f"gm/ID {gm_id} is outside {falling[-1]:.1f} to {falling[0]:.1f} at L={length_um} um")
+        index = peak + int(np.argmax(falling <= gm_id))
+        pick = lambda key: float(self._column(key, length_um, vds)[index])
+        return {"vgs": float(self.vgs[index]), "id_per_um": pick("id") / self.width_um,
+                "gm_gds": pick("gm") / pick("gds"), "cgg_per_um": pick("cgg") / self.width_um}
+
+    def width_um_for(self, current, gm_id, length_um, vds=0.3):
+        return current / self.at_gm_id(gm_id, length_um, vds)["id_per_um"]
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    for device in ("nmos", "pmos"):
+        for temp in TEMPS:
+            generate(device, temp)
+            print(f"table {device} {temp} C written")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
