@@ -9,7 +9,6 @@ Xcharge300 IN loipix_charge charge_e=300 start=20u
 Xcharge1000 IN loipix_charge charge_e=1000 start=30u
 Xcharge3000 IN loipix_charge charge_e=3000 start=42u
 
-.options abstol=1e-15 chgtol=1e-20 vntol=1e-7
 .control
 save v(hit) v(xpixel.out)
 tran 5n 55u

@@ -1,6 +1,6 @@
 * loipix pixel in its bench: supply, bias currents, references, trim bits, sensor and HIT load
 
-.param vbl=0.40 vth_offset=14m code=3 trim_r=10k ref_r=10k ramp_from=1
+.param vbl=0.40 vth_offset=14m code=3 trim_r=10k ref_r=10k ramp_from=1 shot_noise=0
 
 * supply; every bias current is drawn from VDD
 Vsupply VDD 0 PWL(0 {vdd*ramp_from} 10u {vdd})
@@ -14,20 +14,20 @@ Ibias_dac VDD IB_DAC 3.5n
 Vbaseline vbl_source 0 {vbl}
 Rbaseline vbl_source VBL {ref_r}
 Cbaseline VBL 0 100f
-Vthreshold vth_source 0 {vbl+vth_offset}
+Vthreshold vth_source 0 PWL(0 {vbl+vth_offset} 1 {vbl+vth_offset})
 Rthreshold vth_source VTH {ref_r}
 Cthreshold VTH 0 100f
 
-* static trim bits, ramped with the supply
-Vtrim0 trim0_source 0 PWL(0 0 5n {vdd*(code-2*floor(code/2))})
-Vtrim1 trim1_source 0 PWL(0 0 5n {vdd*(floor(code/2)-2*floor(code/4))})
-Vtrim2 trim2_source 0 PWL(0 0 5n {vdd*floor(code/4)})
+* static trim bits; the sources are PWL so that a trim search can step them
+Vtrim0 trim0_source 0 PWL(0 {vdd*(code-2*floor(code/2))} 1 {vdd*(code-2*floor(code/2))})
+Vtrim1 trim1_source 0 PWL(0 {vdd*(floor(code/2)-2*floor(code/4))} 1 {vdd*(floor(code/2)-2*floor(code/4))})
+Vtrim2 trim2_source 0 PWL(0 {vdd*floor(code/4)} 1 {vdd*floor(code/4)})
 Rtrim0 trim0_source TRIM0 {trim_r}
 Rtrim1 trim1_source TRIM1 {trim_r}
 Rtrim2 trim2_source TRIM2 {trim_r}
 
 Xpixel IN VBL VTH IB_CSA IB_CAS IB_FB IB_DISC IB_DAC TRIM0 TRIM1 TRIM2 HIT VDD 0 loipix_pixel
-Xsensor IN loipix_sensor charge_e=0 ileak={ileak}
+Xsensor IN loipix_sensor charge_e=0 ileak={ileak} shot={shot_noise}
 
 * next stage: a kit inverter on its own supply, and the wire to it
 Vload VDD_LOAD 0 {vdd}

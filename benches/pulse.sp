@@ -6,14 +6,13 @@ loipix pulse: charge gain, arrival time and time over threshold at 1000 e-
 
 Xcharge IN loipix_charge charge_e=1000 start=5u
 
-.options abstol=1e-15 chgtol=1e-20 vntol=1e-7
 .control
 save v(hit) v(xpixel.out) v(in)
 tran 2n 10u
 wrdata pulse_wave.txt v(hit) v(xpixel.out)
-meas tran in_dip_mv min v(in) from=5u to=6u
-meas tran in_rest_mv find v(in) at=4.9u
-let in_dip_mv = (in_rest_mv - in_dip_mv)*1000
+meas tran in_lowest min v(in) from=5u to=6u
+meas tran in_rest find v(in) at=4.9u
+let in_dip_mv = (in_rest - in_lowest)*1000
 print in_dip_mv
 .endc
 .end

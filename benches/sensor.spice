@@ -1,6 +1,6 @@
 * loipix sensor model: collection electrode, leakage and test charge
 
-.subckt loipix_sensor IN params: charge_e=0 start=1u ileak=0
+.subckt loipix_sensor IN params: charge_e=0 start=1u ileak=0 shot=0
 Cdetector IN 0 2f
 
 * leakage
@@ -9,8 +9,9 @@ Ileak IN 0 {ileak}
 * Shot noise of the leakage, 2 q ileak, as the thermal noise of 2 UT/ileak. The resistor
 * goes to a copy of the DC level of IN so that it carries no DC current, and tc1 keeps
 * 4kT/R at 2 q ileak at every temperature. A resistance written with temper is noiseless
-* in ngspice, so temper must not appear here.
-Rshot IN quiet r={2*1.380649e-23*300.15/(1.602176634e-19*max(ileak,1e-18))} tc1={1/300.15}
+* in ngspice, so temper must not appear here. The held copy starts at ground in a transient
+* from uic, where the resistor would leak tens of pA, so it is present only with shot=1 (.noise).
+Rshot IN quiet r={shot > 0 ? 2*1.380649e-23*300.15/(1.602176634e-19*max(ileak,1e-18)) : 1e30} tc1={1/300.15}
 Equiet quiet 0 held 0 1
 Rhold IN held 1e12 noisy=0
 Chold held 0 1

@@ -15,7 +15,6 @@ Xcharge8 IN loipix_charge charge_e=2400 start=66u
 Xcharge9 IN loipix_charge charge_e=2700 start=74u
 Xcharge10 IN loipix_charge charge_e=3000 start=82u
 
-.options abstol=1e-15 chgtol=1e-20 vntol=1e-7
 .control
 save v(hit)
 tran 5n 90u

@@ -1,0 +1,69 @@
+loipix discriminator delays with CSA output shapes
+.include ../spice/loipix_disc.spice
+.include ../spice/loipix_dac.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param vbl=0.40 vth={vbl+0.014} slope=40e3
+
+* supply and bias
+vdd vdd 0 {vdd}
+idisc vdd ib_disc 10n
+idac vdd ib_dac 3.5n
+
+* threshold and trim code 3
+vth vth_s 0 {vth}
+rth vth_s inn 10k
+vtrim0 trim0_s 0 pwl(0 0 1n {vdd})
+vtrim1 trim1_s 0 pwl(0 0 1n {vdd})
+vtrim2 trim2_s 0 0
+rtrim0 trim0_s trim0 10k
+rtrim1 trim1_s trim1 10k
+rtrim2 trim2_s trim2 10k
+
+* CSA output: a 300 e- pulse at 5 us, then 20, 70 and 230 mV over VTH at 10, 15 and 20 us.
+* Each rises in 130 ns and falls at 40 mV/us, the discharge slope of Cf.
+vout out_s 0 pwl(0 {vbl}
++ 5u {vbl} 5.13u {vth+0.005} {5.13u+(vth+0.005-vbl)/slope} {vbl}
++ 10u {vbl} 10.13u {vth+0.020} {10.13u+(vth+0.020-vbl)/slope} {vbl}
++ 15u {vbl} 15.13u {vth+0.070} {15.13u+(vth+0.070-vbl)/slope} {vbl}
++ 20u {vbl} 20.13u {vth+0.230} {20.13u+(vth+0.230-vbl)/slope} {vbl})
+rout out_s inp 100k
+
+xdisc inp inn ta tb hit ib_disc vdd 0 loipix_disc
+xdac trim0 trim1 trim2 ib_dac ta tb vdd 0 loipix_dac
+xnext next hit vdd 0 sg13g2_inv_1
+cwire hit 0 2f
+
+.csparam half={vdd/2} level={vth}
+
+.control
+save v(inp) v(hit)
+tran 1n 28u 0 5n
+
+* rising edge of the 300 e- pulse; a hit later than 9 us belongs to the next pulse
+meas tran in_300e when v(inp)=$&level rise=1 td=4u
+meas tran hit_300e when v(hit)=$&half rise=1 td=4u
+if hit_300e > 9u
+  echo "error: no hit for the 300 e- pulse"
+  quit 1
+end
+let rise_300e = (hit_300e - in_300e)*1e9
+echo "delay_rise_300e_ns = $&rise_300e"
+
+* trailing edges
+meas tran in_20mv when v(inp)=$&level fall=1 td=10u
+meas tran hit_20mv when v(hit)=$&half fall=1 td=10u
+meas tran in_70mv when v(inp)=$&level fall=1 td=15u
+meas tran hit_70mv when v(hit)=$&half fall=1 td=15u
+meas tran in_230mv when v(inp)=$&level fall=1 td=20u
+meas tran hit_230mv when v(hit)=$&half fall=1 td=20u
+let fall_20mv = (hit_20mv - in_20mv)*1e9
+let fall_70mv = (hit_70mv - in_70mv)*1e9
+let fall_230mv = (hit_230mv - in_230mv)*1e9
+echo "delay_fall_20mv_ns = $&fall_20mv"
+echo "delay_fall_70mv_ns = $&fall_70mv"
+echo "delay_fall_230mv_ns = $&fall_230mv"
+let spread = max(max(fall_20mv, fall_70mv), fall_230mv) - min(min(fall_20mv, fall_70mv), fall_230mv)
+echo "delay_spread_ns = $&spread"
+.endc
+.end

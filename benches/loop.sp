@@ -1,0 +1,51 @@
+loipix loop: phase margin of the charge amplifier with OUT at its baseline
+.include sensor.spice
+.include ../spice/loipix_csa.spice
+.include ../spice/loipix_fb.spice
+.include ../spice/loipix_disc.spice
+
+* supply and bias currents
+Vsupply VDD 0 {vdd}
+Ibias_csa VDD IB_CSA 30n
+Ibias_cas VDD IB_CAS 20n
+Ibias_fb VDD IB_FB 1n
+Ibias_disc VDD IB_DISC 10n
+
+* baseline and threshold references
+Vbaseline vbl_source 0 0.40
+Rbaseline vbl_source VBL 10k
+Vthreshold vth_source 0 0.414
+Rthreshold vth_source VTH 10k
+
+* Cf sits inside loipix_csa, so the loop is rebuilt from the amplifier and its capacitors
+* to open it at OUT.
+Xamp IN VBL OUT_AMP IB_CSA IB_CAS VDD 0 loipix_csa_amp
+Xcaps IN OUT 0 loipix_csa_caps
+Xfb IN OUT VBL IB_FB VDD 0 loipix_fb
+Xdisc OUT VTH TA TB HIT IB_DISC VDD 0 loipix_disc
+Xsensor IN loipix_sensor ileak={ileak}
+
+* Middlebrook double injection, voltage run then current run
+Vprobe OUT OUT_AMP dc 0 ac 1
+Iprobe 0 OUT dc 0 ac 0
+
+.control
+save v(OUT) v(OUT_AMP) i(Vprobe)
+ac dec 40 1k 1g
+alter @Vprobe[acmag] = 0
+alter @Iprobe[acmag] = 1
+ac dec 40 1k 1g
+
+let voltage_gain = -ac1.v(OUT_AMP)/ac1.v(OUT)
+let current_gain = i(Vprobe)/(1 - i(Vprobe))
+let loop_gain = (voltage_gain*current_gain - 1)/(voltage_gain + current_gain + 2)
+let loop_db = db(loop_gain)
+let loop_phase = 180/pi*cph(loop_gain)
+meas ac ugf when loop_db=0 fall=last
+meas ac phase_at_ugf find loop_phase when loop_db=0 fall=last
+let pm_deg = 180 + phase_at_ugf
+let ugf_mhz = ugf/1e6
+print pm_deg
+print ugf_mhz
+.endc
+.end

@@ -1,0 +1,78 @@
+"""Sizes of the charge amplifier devices from the gm/ID tables."""
+
+import math
+
+import numpy as np
+
+from loipix.tables import Table
+
+TAIL = 300e-9
+PAIR = TAIL / 2
+BRANCH = 50e-9
+SINK = PAIR + BRANCH
+UNIT = 10e-9
+FINGER_UM = 0.15
+
+C_SENSOR = 2e-15
+C_FEEDBACK = 2.13e-15
+C_LOAD = 55e-15 + 5e-15
+
+
+def gm_id_at(table, current_per_um, length_um, vds):
+    """gm/ID at which a 1 um wide device carries current_per_um, by a scan of the table."""
+    best = None
+    for gm_id in np.arange(3.0, 30.0, 0.1):
+        try:
+            point = table.at_gm_id(gm_id, length_um, vds)
+        except ValueError:
+            continue
+        error = abs(math.log(point["id_per_um"] / current_per_um))
+        if best is None or error < best[0]:
+            best = (error, gm_id, point)
+    return best[1], best[2]
+
+
+def main():
+    nmos, pmos = Table("nmos", 27), Table("pmos", 27)
+    rows = []
+
+    def fixed(name, table, current, width_um, length_um, vds, reason):
+        gm_id, point = gm_id_at(table, current / width_um, length_um, vds)
+        rows.append((name, current, width_um, length_um, gm_id, point["vgs"], reason))
+        return gm_id, point
+
+    # input pair, sized from its gm/ID
+    pair_gm_id = 22
+    pair = pmos.at_gm_id(pair_gm_id, 1.0, 0.6)
+    pair_width = round(PAIR / pair["id_per_um"], 1)
+    rows.append(("Xin, Xref", PAIR, pair_width, 1.0, pair_gm_id, pair["vgs"], "weak inversion, about 1 um2"))
+
+    # mirrors from 0.15 um fingers
+    fixed("Xtail", pmos, TAIL, 30 * FINGER_UM, 2.0, 0.3, "30 fingers of the VBP unit")
+    fixed("Xbias_tail_p", pmos, UNIT, FINGER_UM, 2.0, 0.3, "tail unit")
+    fixed("Xbias_csa", nmos, 3 * UNIT, 3 * FINGER_UM, 10.0, 0.3, "IB_CSA diode")
+    fixed("Xsink1, Xsink2", nmos, SINK, 10 * FINGER_UM, 10.0, 0.3, "ten IB_CAS fingers")
+    fixed("Xbias_cas", nmos, 2 * UNIT, FINGER_UM, 10.0, 0.3, "IB_CAS diode")
+
+    # cascodes and load mirror
+    fixed("Xcasn1, Xcasn2", nmos, BRANCH, 0.5, 0.3, 0.3, "folding pole")
+    fixed("Xcasp1, Xcasp2", pmos, BRANCH, 1.0, 0.3, 0.3, "low VSG for headroom")
+    fixed("Xload1, Xload2", pmos, BRANCH, 0.3, 2.0, 0.1, "load mirror")
+
+    print(f"{'device':16} {'I/nA':>6} {'W/um':>5} {'L/um':>5} {'gm/ID':>6} {'VGS/V':>6}  reason")
+    for name, current, width, length, gm_id, vgs, reason in rows:
+        print(f"{name:16} {current * 1e9:6.0f} {width:5.2f} {length:5.2f} {gm_id:6.1f} {vgs:6.3f}  {reason}")
+
+    # loop estimate
+    gm = pair_gm_id * PAIR
+    c_in = C_SENSOR + pair["cgg_per_um"] * pair_width + C_FEEDBACK
+    beta = C_FEEDBACK / c_in
+    ugf = beta * gm / (2 * math.pi * (C_LOAD + C_FEEDBACK * (1 - beta)))
+    print(f"\ngm {gm * 1e6:.2f} uS, Ctot {c_in * 1e15:.1f} fF, feedback factor {beta:.2f}")
+    print(f"loop UGF {ugf / 1e6:.2f} MHz, closed-loop time constant {1e9 / (2 * math.pi * ugf):.0f} ns")
+    print(f"supply about {(3 * UNIT + 2 * UNIT + UNIT + 2 * UNIT + TAIL + 2 * BRANCH) * 1e9:.0f} nA")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,36 @@
+"""Sizes of the trim DAC devices from the gm/ID tables."""
+
+from loipix.size_disc import PAIR, gm_id_at
+from loipix.tables import Table
+
+IB_DAC = 3.5e-9
+STEP = 4e-3
+PAIR_GM_ID = 26
+UNIT_WIDTH_UM = 0.15
+LENGTH_UM = 10.0
+
+
+def main():
+    nmos, pmos = Table("nmos", 27), Table("pmos", 27)
+
+    # a step moves one unit from TB to TA, so it is 2 Iunit/gm1
+    gm1 = PAIR_GM_ID * PAIR
+    unit = STEP * gm1 / 2
+    reference_width = round(UNIT_WIDTH_UM * IB_DAC / unit, 2)
+    print(f"gm1 {gm1 * 1e6:.2f} uS, unit {unit * 1e9:.2f} nA for a {STEP * 1e3:.0f} mV step")
+    print(f"with {IB_DAC * 1e9:.1f} nA units the step would be {2 * IB_DAC / gm1 * 1e3:.2f} mV\n")
+
+    rows = [("Xmbn, Xmbs", nmos, IB_DAC, UNIT_WIDTH_UM, "IB_DAC diode and copy"),
+            ("Xmbp", pmos, IB_DAC, reference_width, "wider than a unit to scale it"),
+            ("Xmu0..6", pmos, unit, UNIT_WIDTH_UM, "unit, narrowest for the longest L")]
+    print(f"{'device':12} {'I/nA':>6} {'W/um':>5} {'L/um':>5} {'gm/ID':>6} {'VGS/V':>6}  reason")
+    for name, table, current, width, reason in rows:
+        gm_id, point = gm_id_at(table, current / width, LENGTH_UM)
+        print(f"{name:12} {current * 1e9:6.2f} {width:5.2f} {LENGTH_UM:5.1f} {gm_id:6.1f} {point['vgs']:6.3f}  {reason}")
+    print(f"{'switches':12} {'':>6} {0.15:5.2f} {0.13:5.2f}  minimum, fully on or off")
+    print(f"\nsupply {(2 * IB_DAC + 7 * unit) * 1e9:.1f} nA")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,85 @@
+"""Sizes of the discriminator devices from the gm/ID tables."""
+
+import math
+
+import numpy as np
+
+from loipix.tables import Table
+
+REFERENCE = 10e-9
+TAIL = 120e-9
+PAIR = TAIL / 2
+DECISION = 80e-9
+HYSTERESIS = 2e-9
+DAC_MEAN = 3.5 * 3.1e-9
+C_WIRE_TA = 2e-15
+
+
+def gm_id_at(table, current_per_um, length_um, vds=0.3):
+    """gm/ID and table point at which a 1 um wide device carries current_per_um."""
+    best = None
+    for gm_id in np.arange(3.0, 31.0, 0.1):
+        try:
+            point = table.at_gm_id(gm_id, length_um, vds)
+        except ValueError:
+            continue
+        error = abs(math.log(point["id_per_um"] / current_per_um))
+        if best is None or error < best[0]:
+            best = (error, gm_id, point)
+    return best[1], best[2]
+
+
+def main():
+    nmos, pmos = Table("nmos", 27), Table("pmos", 27)
+    rows = []
+
+    def fixed(name, table, current, width_um, length_um, reason, vds=0.3):
+        gm_id, point = gm_id_at(table, current / width_um, length_um, vds)
+        rows.append((name, current, width_um, length_um, gm_id, point["vgs"], reason))
+        return gm_id, point
+
+    # preamplifier pair from its gm/ID
+    pair_gm_id = 26
+    pair = pmos.at_gm_id(pair_gm_id, 1.0)
+    pair_width = round(PAIR / pair["id_per_um"], 1)
+    rows.append(("Xm1, Xm2", PAIR, pair_width, 1.0, pair_gm_id, pair["vgs"], "weak inversion, about 1 um2"))
+    gm1 = pair_gm_id * PAIR
+
+    # Two 0.15/10 diodes in series act as one 0.15/20 device, which sits where a 0.15/10
+    # device carries twice the current.
+    load_current = PAIR + DAC_MEAN
+    load_gm_id, load = gm_id_at(nmos, 2 * load_current / 0.15, 10.0)
+    rows.append(("Xm3a/b, Xm4a/b", load_current, 0.15, 20.0, load_gm_id, load["vgs"], "two L=10 in series"))
+    gm_load = load_gm_id * load_current
+
+    # decision stage
+    decision_gm_id, decision = fixed("Xm5, Xm6", pmos, DECISION / 2, 0.5, 1.0, "most current per mV")
+    fixed("Xm7, Xm8", nmos, DECISION / 2, 0.3, 2.0, "mirror, Q near 0.25 V")
+    fixed("Xmdn", nmos, REFERENCE, 0.3, 0.3, "turns on near Q against 10 nA")
+
+    # bias, all copies of the 10 nA reference
+    fixed("Xmbn, Xmbs", nmos, REFERENCE, 0.3, 5.0, "long against DIBL")
+    fixed("Xmbp, Xmdp", pmos, REFERENCE, 0.3, 2.0, "PMOS reference")
+    fixed("Xm0", pmos, TAIL, 12 * 0.3, 2.0, "12 x reference")
+    fixed("Xm9", pmos, DECISION, 8 * 0.3, 2.0, "8 x reference")
+    fixed("Xmh", pmos, HYSTERESIS, 0.15, 5.0, "W/2 and L x 2.5 of the reference")
+
+    print(f"{'device':16} {'I/nA':>6} {'W/um':>5} {'L/um':>5} {'gm/ID':>6} {'VGS/V':>6}  reason")
+    for name, current, width, length, gm_id, vgs, reason in rows:
+        print(f"{name:16} {current * 1e9:6.1f} {width:5.2f} {length:5.2f} {gm_id:6.1f} {vgs:6.3f}  {reason}")
+
+    # preamplifier gain and speed
+    gain = gm1 / gm_load
+    c_ta = (2 / 3) * load["cgg_per_um"] * 0.15 * 2 + decision["cgg_per_um"] * 0.5 + C_WIRE_TA
+    print(f"\ngm1 {gm1 * 1e6:.2f} uS, load gm {gm_load * 1e6:.2f} uS, preamplifier gain {gain:.1f}")
+    print(f"TA about {c_ta * 1e15:.0f} fF, time constant {c_ta / gm_load * 1e9:.0f} ns")
+
+    # hysteresis referred to the input
+    gm2 = decision_gm_id * DECISION / 2
+    print(f"hysteresis about {2 * HYSTERESIS / gm2 / gain * 1e3:.1f} mV")
+    print(f"supply about {(2 * REFERENCE + TAIL + DECISION) * 1e9:.0f} nA, plus 10 nA during a hit")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the typical-corner runs of `signoff run signoff/loipix.toml` (schematic).
+
+Writes doc/plots/*.png. Run `make plots` after a sign-off run; the PNG files are committed.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from loipix.linearity import LAW_CHARGES  # noqa: E402
+from loipix.waveform import read_columns, tot_toa  # noqa: E402
+
+RUNS = ROOT / "build/signoff/loipix/spec"
+OUT = ROOT / "doc/plots"
+SOURCE = "schematic, typical corner, signoff run signoff/loipix.toml"
+
+
+def figure_lines(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            continue
+    return values
+
+
+def pulses():
+    time, (hit, out) = read_columns(RUNS / "hits/typical/hits_code3.txt", ["hit", "out"])
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5))
+    top.plot(time * 1e6, out * 1e3)
+    top.set_ylabel("OUT (mV)")
+    top.set_title("0, 300, 1000 and 3000 e- at trim code 3")
+    bottom.plot(time * 1e6, hit)
+    bottom.set_ylabel("HIT (V)")
+    bottom.set_xlabel("time (us)")
+    figure.text(0.01, 0.005, SOURCE, fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "pulses.png", dpi=90)
+
+
+def tot():
+    time, (hit,) = read_columns(RUNS / "tot/typical/tot_wave.txt", ["hit"])
+    tots = np.array([tot_toa(time, hit, 10e-6 + index * 8e-6, 0.6).tot for index in range(len(LAW_CHARGES))]) * 1e6
+    slope, offset = np.polyfit(LAW_CHARGES, tots, 1)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), height_ratios=[2, 1])
+    top.plot(LAW_CHARGES, tots, "o", label="transistors")
+    top.plot(LAW_CHARGES, slope * LAW_CHARGES + offset, "-", label="least-squares line")
+    top.set_ylabel("ToT (us)")
+    top.legend()
+    bottom.plot(LAW_CHARGES, 100 * (tots - slope * LAW_CHARGES - offset) / tots[-1], "o-")
+    bottom.set_ylabel("deviation (% FS)")
+    bottom.set_xlabel("charge (e-)")
+    figure.text(0.01, 0.005, SOURCE, fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "tot.png", dpi=90)
+
+
+def noise():
+    frequency, (density,) = read_columns(RUNS / "noise/typical/noise_spectrum.txt", ["onoise"])
+    figure, axis = plt.subplots(figsize=(7, 3.5))
+    axis.loglog(frequency, density * 1e9)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("noise at OUT (nV/sqrt(Hz))")
+    axis.grid(True, which="both", alpha=0.3)
+    figure.text(0.01, 0.005, SOURCE, fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "noise.png", dpi=90)
+
+
+def trim():
+    samples = sorted((RUNS / "trim").glob("typical_sample_*/command.log"))
+    if not samples:
+        raise SystemExit("plots: no trim samples under build/signoff/loipix/spec/trim")
+    before, after = [], []
+    for log in samples:
+        values = figure_lines(log)
+        before.append(values["thr_untrimmed_e"])
+        after.append(values["thr_trimmed_e"])
+    figure, axis = plt.subplots(figsize=(7, 3.5))
+    bins = np.arange(0, 420, 20)
+    axis.hist(before, bins=bins, alpha=0.6, label=f"before trim, {np.std(before, ddof=1):.0f} e- rms")
+    axis.hist(after, bins=bins, alpha=0.6, label=f"after trim, {np.std(after, ddof=1):.0f} e- rms")
+    axis.set_xlabel("threshold (e-)")
+    axis.set_ylabel("samples")
+    axis.set_title(f"{len(samples)} mismatch samples")
+    axis.legend()
+    figure.text(0.01, 0.005, SOURCE, fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "trim.png", dpi=90)
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    for plot in (pulses, tot, noise, trim):
+        plot()
+        print(f"plots: {plot.__name__} written")
+
+
+if __name__ == "__main__":
+    main()
