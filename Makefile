@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizes signoff test check pending plots tolerance clean
+.PHONY: all tables sizes signoff test check pending plots results tolerance clean
 
 all: tables
 
@@ -33,6 +33,17 @@ pending:
 
 check:
 	@bash scripts/check.sh
+
+# after `make signoff`: datasheet plots and the README results table (both committed)
+plots:
+	$(PYTHON) scripts/plots.py
+
+results:
+	$(PYTHON) scripts/results_table.py
+
+# outside CI: pulse and tot at typical with ten times tighter tolerances
+tolerance: tables
+	$(PYTHON) scripts/tolerance_check.py
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@ loipix loop: phase margin of the charge amplifier with OUT at its baseline
 .include ../spice/loipix_csa.spice
 .include ../spice/loipix_fb.spice
 .include ../spice/loipix_disc.spice
+.include ../spice/loipix_dac.spice
 
 * supply and bias currents
 Vsupply VDD 0 {vdd}
@@ -10,6 +11,7 @@ Ibias_csa VDD IB_CSA 30n
 Ibias_cas VDD IB_CAS 20n
 Ibias_fb VDD IB_FB 1n
 Ibias_disc VDD IB_DISC 10n
+Ibias_dac VDD IB_DAC 3.5n
 
 * baseline and threshold references
 Vbaseline vbl_source 0 0.40
@@ -24,6 +26,15 @@ Xcaps IN OUT 0 loipix_csa_caps
 Xfb IN OUT VBL IB_FB VDD 0 loipix_fb
 Xdisc OUT VTH TA TB HIT IB_DISC VDD 0 loipix_disc
 Xsensor IN loipix_sensor ileak={ileak}
+
+* trim DAC at code 3, and the wire loads of the pixel top
+Vtrim_high trim_high 0 {vdd}
+Rtrim0 trim_high TRIM0 10k
+Rtrim1 trim_high TRIM1 10k
+Rtrim2 0 TRIM2 10k
+Xdac TRIM0 TRIM1 TRIM2 IB_DAC TA TB VDD 0 loipix_dac
+Xwire_in IN 0 cparasitic c=0.5f
+Xwire_out OUT 0 cparasitic c=1.5f
 
 * Middlebrook double injection, voltage run then current run
 Vprobe OUT OUT_AMP dc 0 ac 1

@@ -2,19 +2,19 @@
 
 .param vbl=0.40 vth_offset=14m code=3 trim_r=10k ref_r=10k ramp_from=1 shot_noise=0
 
-* supply; every bias current is drawn from VDD
+* supply; every bias current is drawn from VDD, and all of them ramp together when ramp_from is 0
 Vsupply VDD 0 PWL(0 {vdd*ramp_from} 10u {vdd})
-Ibias_csa VDD IB_CSA 30n
-Ibias_cas VDD IB_CAS 20n
-Ibias_fb VDD IB_FB 1n
-Ibias_disc VDD IB_DISC 10n
-Ibias_dac VDD IB_DAC 3.5n
+Ibias_csa VDD IB_CSA PWL(0 {30n*ramp_from} 10u 30n)
+Ibias_cas VDD IB_CAS PWL(0 {20n*ramp_from} 10u 20n)
+Ibias_fb VDD IB_FB PWL(0 {1n*ramp_from} 10u 1n)
+Ibias_disc VDD IB_DISC PWL(0 {10n*ramp_from} 10u 10n)
+Ibias_dac VDD IB_DAC PWL(0 {3.5n*ramp_from} 10u 3.5n)
 
 * baseline and threshold references through their source resistance
-Vbaseline vbl_source 0 {vbl}
+Vbaseline vbl_source 0 PWL(0 {vbl*ramp_from} 10u {vbl})
 Rbaseline vbl_source VBL {ref_r}
 Cbaseline VBL 0 100f
-Vthreshold vth_source 0 PWL(0 {vbl+vth_offset} 1 {vbl+vth_offset})
+Vthreshold vth_source 0 PWL(0 {(vbl+vth_offset)*ramp_from} 10u {vbl+vth_offset})
 Rthreshold vth_source VTH {ref_r}
 Cthreshold VTH 0 100f
 

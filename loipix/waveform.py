@@ -121,3 +121,18 @@ def count_hits(time, hit, level, windows):
             raise MeasurementError(f"window ({t0:g}, {t1:g}) is empty")
         counts.append(int(np.count_nonzero((rising >= t0) & (rising < t1))))
     return counts
+
+
+def settle_time(time, signal, band, final_from):
+    """Last time at which signal lies outside final +- band, where final is its mean from final_from on."""
+    time, signal = _check_trace(time, signal)
+    tail = time >= final_from
+    if not np.any(tail) or final_from <= time[0]:
+        raise MeasurementError(f"the trace ends before {final_from:g} s, so it has no final value")
+    final = float(np.mean(signal[tail]))
+    outside = np.flatnonzero(np.abs(signal - final) > band)
+    if len(outside) == 0:
+        return float(time[0]), final
+    if time[outside[-1]] >= final_from:
+        raise MeasurementError(f"the signal is still outside +-{band:g} of {final:g} after {final_from:g} s")
+    return float(time[outside[-1] + 1]), final

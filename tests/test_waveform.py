@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from loipix.errors import MeasurementError
-from loipix.waveform import count_hits, crossings, read_columns, tot_toa
+from loipix.waveform import count_hits, crossings, read_columns, settle_time, tot_toa
 
 VDD = 1.2
 LEVEL = VDD / 2
@@ -146,3 +146,32 @@ def test_garbled_file_fails(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(MeasurementError, match=message):
         read_columns(path, ["out", "hit"])
+
+
+def test_settle_time_of_a_known_exponential():
+    time = np.linspace(0, 200e-6, 20001)
+    out = 0.4 + 0.8 * np.exp(-time / 10e-6)
+    settle, final = settle_time(time, out, 5e-3, 180e-6)
+    # 0.8 exp(-t/tau) = 5 mV at t = tau ln(160)
+    assert settle == pytest.approx(10e-6 * np.log(160), abs=2e-8)
+    assert final == pytest.approx(0.4, abs=1e-6)
+
+
+def test_settle_time_from_below_and_above_agree():
+    time = np.linspace(0, 200e-6, 20001)
+    rising, _ = settle_time(time, 0.4 - 0.3 * np.exp(-time / 5e-6), 5e-3, 180e-6)
+    falling, _ = settle_time(time, 0.4 + 0.3 * np.exp(-time / 5e-6), 5e-3, 180e-6)
+    assert rising == pytest.approx(falling, rel=1e-6)
+    assert rising == pytest.approx(5e-6 * np.log(60), abs=2e-8)
+
+
+def test_settle_time_fails_when_still_moving():
+    time = np.linspace(0, 200e-6, 2001)
+    with pytest.raises(MeasurementError, match="still outside"):
+        settle_time(time, 0.4 + 1e3 * time, 5e-3, 180e-6)
+
+
+def test_settle_time_fails_without_a_final_window():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasurementError, match="no final value"):
+        settle_time(time, np.full_like(time, 0.4), 5e-3, 180e-6)

@@ -1,0 +1,34 @@
+#!/usr/bin/env python3
+"""Settling after power-up and recovery from a railed OUT, after the startup deck."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from loipix.errors import MeasurementError
+from loipix.waveform import read_columns, settle_time
+
+BAND = 5e-3
+FLOOD_AT = 100e-6
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    time, (out,) = read_columns(folder / "startup_ramp.txt", ["out"])
+    settle, final = settle_time(time, out, BAND, 180e-6)
+    print(f"settle_us = {settle * 1e6:.3f}")
+    print(f"baseline_mv = {final * 1e3:.3f}")
+
+    time, (out,) = read_columns(folder / "startup_flood.txt", ["out"])
+    after = time >= FLOOD_AT
+    recovered, _final = settle_time(time[after], out[after], BAND, 280e-6)
+    print(f"recovery_us = {(recovered - FLOOD_AT) * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"startup_post: {error}")
