@@ -10,31 +10,43 @@ Replica out of saturation at fast_hot
 At fast_hot (ff, 70 C) a 0.15/10 um sg13_lv_nmos carries about 200 pA with its gate at its
 source, so the diode-connected replica settles with VGF only 6 to 12 mV above VBL. The replica
 devices then sit in the linear region, Mf does not, and Mf saturates at about 310 pA instead of
-IB_FB/10 = 100 pA. Gain falls to 59 uV/e- (more discharge during the rise), ToT at 1000 e-
-shrinks to about 0.7 us and the hits bench records one error at fast_hot. Lengthening Mf and the
-replica from 2 um to 10 um brought the current down from 520 pA but cannot fix it, because the
-fix needs VGF below VBL. A level-shifted replica (drain held above its gate by a PMOS diode)
-was simulated and still pinned VGF at VBL through its own sink, and a mirror-fed version failed
-because nA mirrors in sg13_lv devices leave weak inversion at ff and 70 C. The row `function`
+IB_FB/10 = 100 pA. Gain falls to 57.6 uV/e- (more discharge during the rise), ToT at 1000 e-
+shrinks to 1.03 us against 2.11 us at typical (pulse bench, `signoff run`), and the hits bench
+misses the 300 e- pulse at trim code 4 at fast_hot. Three attempts are recorded. Lengthening
+Mf and the replica from 2 um to 10 um brought the current down from about 620 pA but cannot
+fix it, because the fix needs VGF below VBL. A level-shifted replica (drain held above its gate
+by a PMOS diode) was simulated and still pinned VGF at VBL through its own sink. A version fed
+from nA mirrors failed because a 1 nA NMOS diode at ff and 70 C sits at a gate voltage of only
+16 mV, where its copies are not saturated. The row `function`
 stays open at fast_hot until the replica is redesigned.
 
-Operating point of mismatch samples
------------------------------------
+Operating points that do not converge
+-------------------------------------
 
 The DC operating point of the whole pixel failed to converge in about a third of the trim
-samples (gmin and source stepping, then the transient fallback, all failed), and in some it
-converged to a false solution with OUT at the supply. The same samples start cleanly from a
-supply ramp in transient. The trim search therefore runs as one transient: supply ramp, a
-1000 e- pulse for the gain, then a slow downward VTH ramp for each code. The benches also give
-the resting state as a `.nodeset` and set rshunt to 1e15 Ohm (1 fA a node at 1 V, far below
-the 1 pA of leakage). Raising itl1 and gminsteps made the typical corner fail, so they are not
-used.
+samples, and at some corners with 10 pA of leakage (gmin and source stepping, then ngspice's
+transient fallback, all failed). Some samples converged to a false solution with OUT at the
+supply. The same circuits start cleanly from a supply ramp in transient. A nodeset, rshunt
+and higher itl1 and gminsteps each mended some cases and broke others. Every operating point
+is now the end of a 300 us transient (`optran 0 0 0 1u 300u 0` in the simulator start-up),
+the trim search is one transient (supply ramp, a 1000 e- pulse for the gain, then a slow
+downward VTH ramp for each code), and the baseline bench settles each temperature and leakage
+from a supply ramp. signoff notes each bench whose operating point came from the transient.
+
+Leakage of the held copy in the sensor model
+--------------------------------------------
+
+The resistor that makes the leakage shot noise goes to a copy of the DC level of IN, held on
+a 1 F capacitor. In a transient from uic that copy starts at ground, so the resistor leaked
+tens of pA and the baseline took over 40 us to settle with 10 pA of leakage. The resistor is
+now present only in the noise bench.
 
 Trim bits read as zero in DC sweeps
 -----------------------------------
 
 The trim sources were first ramped PWL sources, which give their value at t = 0 (zero) in a DC
-sweep, so every code measured the same threshold. The bits are now constant sources.
+sweep, so every code measured the same threshold. The bits are now PWL sources with one
+constant value, which read the same in DC and transient and can still be stepped by `alter`.
 
 Leakage shot noise missing from .noise
 --------------------------------------
