@@ -2,8 +2,6 @@
 
 import math
 
-import numpy as np
-
 from loipix.tables import Table
 
 TAIL = 300e-9
@@ -18,26 +16,13 @@ C_FEEDBACK = 2.13e-15
 C_LOAD = 55e-15 + 5e-15
 
 
-def gm_id_at(table, current_per_um, length_um, vds):
-    """gm/ID at which a 1 um wide device carries current_per_um, by a scan of the table."""
-    best = None
-    for gm_id in np.arange(3.0, 30.0, 0.1):
-        try:
-            point = table.at_gm_id(gm_id, length_um, vds)
-        except ValueError:
-            continue
-        error = abs(math.log(point["id_per_um"] / current_per_um))
-        if best is None or error < best[0]:
-            best = (error, gm_id, point)
-    return best[1], best[2]
-
 
 def main():
     nmos, pmos = Table("nmos", 27), Table("pmos", 27)
     rows = []
 
     def fixed(name, table, current, width_um, length_um, vds, reason):
-        gm_id, point = gm_id_at(table, current / width_um, length_um, vds)
+        gm_id, point = table.at_current_density(current / width_um, length_um, vds)
         rows.append((name, current, width_um, length_um, gm_id, point["vgs"], reason))
         return gm_id, point
 

@@ -1,6 +1,6 @@
 """Sizes of the trim DAC devices from the gm/ID tables."""
 
-from loipix.size_disc import PAIR, gm_id_at
+from loipix.size_disc import PAIR
 from loipix.tables import Table
 
 IB_DAC = 3.5e-9
@@ -25,7 +25,7 @@ def main():
             ("Xmu0..6", pmos, unit, UNIT_WIDTH_UM, "unit, narrowest for the longest L")]
     print(f"{'device':12} {'I/nA':>6} {'W/um':>5} {'L/um':>5} {'gm/ID':>6} {'VGS/V':>6}  reason")
     for name, table, current, width, reason in rows:
-        gm_id, point = gm_id_at(table, current / width, LENGTH_UM)
+        gm_id, point = table.at_current_density(current / width, LENGTH_UM)
         print(f"{name:12} {current * 1e9:6.2f} {width:5.2f} {LENGTH_UM:5.1f} {gm_id:6.1f} {point['vgs']:6.3f}  {reason}")
     print(f"{'switches':12} {'':>6} {0.15:5.2f} {0.13:5.2f}  minimum, fully on or off")
     print(f"\nsupply {(2 * IB_DAC + 7 * unit) * 1e9:.1f} nA")

@@ -1,9 +1,5 @@
 """Sizes of the discriminator devices from the gm/ID tables."""
 
-import math
-
-import numpy as np
-
 from loipix.tables import Table
 
 REFERENCE = 10e-9
@@ -15,26 +11,13 @@ DAC_MEAN = 3.5 * 3.1e-9
 C_WIRE_TA = 2e-15
 
 
-def gm_id_at(table, current_per_um, length_um, vds=0.3):
-    """gm/ID and table point at which a 1 um wide device carries current_per_um."""
-    best = None
-    for gm_id in np.arange(3.0, 31.0, 0.1):
-        try:
-            point = table.at_gm_id(gm_id, length_um, vds)
-        except ValueError:
-            continue
-        error = abs(math.log(point["id_per_um"] / current_per_um))
-        if best is None or error < best[0]:
-            best = (error, gm_id, point)
-    return best[1], best[2]
-
 
 def main():
     nmos, pmos = Table("nmos", 27), Table("pmos", 27)
     rows = []
 
     def fixed(name, table, current, width_um, length_um, reason, vds=0.3):
-        gm_id, point = gm_id_at(table, current / width_um, length_um, vds)
+        gm_id, point = table.at_current_density(current / width_um, length_um, vds)
         rows.append((name, current, width_um, length_um, gm_id, point["vgs"], reason))
         return gm_id, point
 
@@ -48,7 +31,7 @@ def main():
     # Two 0.15/10 diodes in series act as one 0.15/20 device, which sits where a 0.15/10
     # device carries twice the current.
     load_current = PAIR + DAC_MEAN
-    load_gm_id, load = gm_id_at(nmos, 2 * load_current / 0.15, 10.0)
+    load_gm_id, load = nmos.at_current_density(2 * load_current / 0.15, 10.0)
     rows.append(("Xm3a/b, Xm4a/b", load_current, 0.15, 20.0, load_gm_id, load["vgs"], "two L=10 in series"))
     gm_load = load_gm_id * load_current
 

@@ -79,6 +79,21 @@ class Table:
         return {"vgs": float(self.vgs[index]), "id_per_um": pick("id") / self.width_um,
                 "gm_gds": pick("gm") / pick("gds"), "cgg_per_um": pick("cgg") / self.width_um}
 
+    def at_current_density(self, current_per_um, length_um, vds=0.3):
+        """gm/ID, and the point of at_gm_id, where a 1 um wide device carries current_per_um."""
+        best = None
+        for gm_id in np.arange(3.0, 31.0, 0.1):
+            try:
+                point = self.at_gm_id(gm_id, length_um, vds)
+            except ValueError:
+                continue
+            error = abs(np.log(point["id_per_um"] / current_per_um))
+            if best is None or error < best[0]:
+                best = (error, float(gm_id), point)
+        if best is None:
+            raise ValueError(f"no gm/ID on the table for L={length_um} um")
+        return best[1], best[2]
+
     def width_um_for(self, current, gm_id, length_um, vds=0.3):
         return current / self.at_gm_id(gm_id, length_um, vds)["id_per_um"]
 

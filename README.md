@@ -101,7 +101,8 @@ make test        # pytest on the measurement, trim and post-processing code
 
 `make check` is the test command that CI runs: it builds the tables, runs both of the above,
 prints the wall time of each step and prints `signoff/pending`. Longer runs outside CI are
-`make tolerance` (the pulse and tot benches with ten times tighter tolerances) and `make plots`.
+`make tolerance` (the pulse and tot benches with ten times tighter tolerances) and `make plots`,
+and `make sizes` prints the sizing tables of the three sized blocks.
 
 ## Documents
 
