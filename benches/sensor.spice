@@ -16,11 +16,11 @@ Equiet quiet 0 held 0 1
 Rhold IN held 1e12 noisy=0
 Chold held 0 1
 
-* test charge, 1 ns edges and 1 ns flat top
-Isignal IN 0 PWL(0 0 {start} 0 {start+1n} {charge_e*1.602176634e-19/2n} {start+2n} {charge_e*1.602176634e-19/2n} {start+3n} 0)
+* test charge
+Xsignal IN loipix_charge charge_e={charge_e} start={start}
 .ends
 
-* one more test charge on the same electrode
+* a test charge, 1 ns edges and 1 ns flat top; benches add more of them on the same electrode
 .subckt loipix_charge IN params: charge_e=0 start=1u
 Isignal IN 0 PWL(0 0 {start} 0 {start+1n} {charge_e*1.602176634e-19/2n} {start+2n} {charge_e*1.602176634e-19/2n} {start+3n} 0)
 .ends

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from loipix.linearity import LAW_CHARGES  # noqa: E402
-from loipix.waveform import read_columns, tot_toa  # noqa: E402
+from loipix.waveform import read_columns  # noqa: E402
 
 RUNS = ROOT / "build/signoff/loipix/spec"
 OUT = ROOT / "doc/plots"
@@ -35,6 +35,19 @@ def figure_lines(path):
     return values
 
 
+def figures_of(path):
+    values = figure_lines(path)
+    if not values:
+        raise SystemExit(f"plots: no figures in {path}")
+    return values
+
+
+def save(figure, name):
+    figure.text(0.01, 0.005, SOURCE, fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=90)
+
+
 def pulses():
     time, (hit, out) = read_columns(RUNS / "hits/typical/hits_code3.txt", ["hit", "out"])
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5))
@@ -44,14 +57,13 @@ def pulses():
     bottom.plot(time * 1e6, hit)
     bottom.set_ylabel("HIT (V)")
     bottom.set_xlabel("time (us)")
-    figure.text(0.01, 0.005, SOURCE, fontsize=7)
-    figure.tight_layout()
-    figure.savefig(OUT / "pulses.png", dpi=90)
+    save(figure, "pulses.png")
 
 
 def tot():
-    time, (hit,) = read_columns(RUNS / "tot/typical/tot_wave.txt", ["hit"])
-    tots = np.array([tot_toa(time, hit, 10e-6 + index * 8e-6, 0.6).tot for index in range(len(LAW_CHARGES))]) * 1e6
+    # ToT as benches/tot_post.py measured it in the same run
+    values = figures_of(RUNS / "tot/typical/post.log")
+    tots = np.array([values[f"tot_{charge:.0f}e_ns"] for charge in LAW_CHARGES]) / 1e3
     slope, offset = np.polyfit(LAW_CHARGES, tots, 1)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), height_ratios=[2, 1])
     top.plot(LAW_CHARGES, tots, "o", label="transistors")
@@ -61,9 +73,7 @@ def tot():
     bottom.plot(LAW_CHARGES, 100 * (tots - slope * LAW_CHARGES - offset) / tots[-1], "o-")
     bottom.set_ylabel("deviation (% FS)")
     bottom.set_xlabel("charge (e-)")
-    figure.text(0.01, 0.005, SOURCE, fontsize=7)
-    figure.tight_layout()
-    figure.savefig(OUT / "tot.png", dpi=90)
+    save(figure, "tot.png")
 
 
 def noise():
@@ -73,9 +83,7 @@ def noise():
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("noise at OUT (nV/sqrt(Hz))")
     axis.grid(True, which="both", alpha=0.3)
-    figure.text(0.01, 0.005, SOURCE, fontsize=7)
-    figure.tight_layout()
-    figure.savefig(OUT / "noise.png", dpi=90)
+    save(figure, "noise.png")
 
 
 def trim():
@@ -84,7 +92,7 @@ def trim():
         raise SystemExit("plots: no trim samples under build/signoff/loipix/spec/trim")
     before, after = [], []
     for log in samples:
-        values = figure_lines(log)
+        values = figures_of(log)
         before.append(values["thr_untrimmed_e"])
         after.append(values["thr_trimmed_e"])
     figure, axis = plt.subplots(figsize=(7, 3.5))
@@ -95,9 +103,7 @@ def trim():
     axis.set_ylabel("samples")
     axis.set_title(f"{len(samples)} mismatch samples")
     axis.legend()
-    figure.text(0.01, 0.005, SOURCE, fontsize=7)
-    figure.tight_layout()
-    figure.savefig(OUT / "trim.png", dpi=90)
+    save(figure, "trim.png")
 
 
 def main():
