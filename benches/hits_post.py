@@ -1,12 +1,11 @@
 """Hits after the hits deck: missed, false and double hits and ToT order, at trim codes 3 and 4."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from loipix.errors import MeasurementError  # noqa: E402
+from loipix.post import hit_level, run, run_folder  # noqa: E402
 from loipix.waveform import count_hits, read_columns, tot_toa  # noqa: E402
 
 # charge in e-, window start and end in s; the first window holds no charge
@@ -29,22 +28,17 @@ def errors_of(path, level):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if "SIGNOFF_VDD" not in os.environ:
-        sys.exit("hits_post: SIGNOFF_VDD is not set")
-    level = float(os.environ["SIGNOFF_VDD"]) / 2
+    folder = run_folder()
+    level = hit_level()
     total = 0
-    try:
-        for code in CODES:
-            errors, tots = errors_of(folder / f"hits_code{code}.txt", level)
-            total += errors
-            print(f"errors_code{code} = {errors}")
-            for charge, tot in tots.items():
-                print(f"tot_{charge}e_code{code}_ns = {tot * 1e9:.2f}")
-    except MeasurementError as error:
-        sys.exit(f"hits_post: {error}")
+    for code in CODES:
+        errors, tots = errors_of(folder / f"hits_code{code}.txt", level)
+        total += errors
+        print(f"errors_code{code} = {errors}")
+        for charge, tot in tots.items():
+            print(f"tot_{charge}e_code{code}_ns = {tot * 1e9:.2f}")
     print(f"errors = {total}")
 
 
 if __name__ == "__main__":
-    main()
+    run("hits_post", main)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """ENC and rms output noise from the noise deck's spectrum and gain."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from loipix.errors import MeasurementError
 from loipix.noise import enc_electrons, integrate
+from loipix.post import run, run_folder
 from loipix.waveform import read_columns
 
 
@@ -25,7 +25,7 @@ def read_gain(path):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder()
     frequency, (density,) = read_columns(folder / "noise_spectrum.txt", ["onoise_spectrum"])
     gain = read_gain(folder / "gain.txt")
 
@@ -35,7 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"noise_post: {error}")
+    run("noise_post", main)

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Settling after power-up and recovery from a railed OUT, after the startup deck."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from loipix.errors import MeasurementError
+from loipix.post import run, run_folder
 from loipix.waveform import read_columns, settle_time
 
 BAND = 5e-3
@@ -15,7 +14,7 @@ FLOOD_AT = 100e-6
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder()
     time, (out,) = read_columns(folder / "startup_ramp.txt", ["out"])
     settle, final = settle_time(time, out, BAND, 180e-6)
     print(f"settle_us = {settle * 1e6:.3f}")
@@ -28,7 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"startup_post: {error}")
+    run("startup_post", main)

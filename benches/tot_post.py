@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """ToT linearity from the tot deck's HIT waveform, ten charges from 300 to 3000 e-."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from loipix.errors import MeasurementError
 from loipix.linearity import LAW_CHARGES, linearity_pct
+from loipix.post import hit_level, run, run_folder
 from loipix.waveform import read_columns, tot_toa
 
 # pulse times of benches/tot.sp: the first at 10 us, then one every 8 us
@@ -17,10 +17,8 @@ PERIOD = 8e-6
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if "SIGNOFF_VDD" not in os.environ:
-        raise MeasurementError("SIGNOFF_VDD is not set")
-    level = float(os.environ["SIGNOFF_VDD"]) / 2
+    folder = run_folder()
+    level = hit_level()
     time, (hit,) = read_columns(folder / "tot_wave.txt", ["hit"])
 
     tots = []
@@ -36,7 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"tot_post: {error}")
+    run("tot_post", main)

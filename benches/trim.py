@@ -18,11 +18,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from loipix.errors import MeasurementError  # noqa: E402
+from loipix.post import run_folder  # noqa: E402
 from loipix.spice import KIT, SimulationError, check  # noqa: E402
-from loipix.trim import find_trip, pick_code, threshold_e  # noqa: E402
+from loipix.trim import CODES, find_trip, pick_code, threshold_e  # noqa: E402
 from loipix.waveform import read_columns  # noqa: E402
 
-CODES = range(8)
 VBL = 0.40
 VTH_OFFSET = 0.014
 SPAN = 0.045
@@ -87,7 +87,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         sys.exit(f"trim: {missing} is not set")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder()
     (folder / "trim.sp").write_text(deck(header, netlist, vdd))
     result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "trim.log").write_text(result.stdout + result.stderr)

@@ -2,7 +2,7 @@
 
 import math
 
-from loipix.tables import Table
+from loipix.tables import Devices, Table
 
 TAIL = 300e-9
 PAIR = TAIL / 2
@@ -19,34 +19,28 @@ C_LOAD = 55e-15 + 5e-15
 
 def main():
     nmos, pmos = Table("nmos", 27), Table("pmos", 27)
-    rows = []
-
-    def fixed(name, table, current, width_um, length_um, vds, reason):
-        gm_id, point = table.at_current_density(current / width_um, length_um, vds)
-        rows.append((name, current, width_um, length_um, gm_id, point["vgs"], reason))
-        return gm_id, point
+    devices = Devices()
+    fixed = devices.fixed
 
     # input pair, sized from its gm/ID
     pair_gm_id = 22
     pair = pmos.at_gm_id(pair_gm_id, 1.0, 0.6)
     pair_width = round(PAIR / pair["id_per_um"], 1)
-    rows.append(("Xin, Xref", PAIR, pair_width, 1.0, pair_gm_id, pair["vgs"], "weak inversion, about 1 um2"))
+    devices.add("Xin, Xref", PAIR, pair_width, 1.0, pair_gm_id, pair["vgs"], "weak inversion, about 1 um2")
 
     # mirrors from 0.15 um fingers
-    fixed("Xtail", pmos, TAIL, 30 * FINGER_UM, 2.0, 0.3, "30 fingers of the VBP unit")
-    fixed("Xbias_tail_p", pmos, UNIT, FINGER_UM, 2.0, 0.3, "tail unit")
-    fixed("Xbias_csa", nmos, 3 * UNIT, 3 * FINGER_UM, 10.0, 0.3, "IB_CSA diode")
-    fixed("Xsink1, Xsink2", nmos, SINK, 10 * FINGER_UM, 10.0, 0.3, "ten IB_CAS fingers")
-    fixed("Xbias_cas", nmos, 2 * UNIT, FINGER_UM, 10.0, 0.3, "IB_CAS diode")
+    fixed("Xtail", pmos, TAIL, 30 * FINGER_UM, 2.0, "30 fingers of the VBP unit")
+    fixed("Xbias_tail_p", pmos, UNIT, FINGER_UM, 2.0, "tail unit")
+    fixed("Xbias_csa", nmos, 3 * UNIT, 3 * FINGER_UM, 10.0, "IB_CSA diode")
+    fixed("Xsink1, Xsink2", nmos, SINK, 10 * FINGER_UM, 10.0, "ten IB_CAS fingers")
+    fixed("Xbias_cas", nmos, 2 * UNIT, FINGER_UM, 10.0, "IB_CAS diode")
 
     # cascodes and load mirror
-    fixed("Xcasn1, Xcasn2", nmos, BRANCH, 0.5, 0.3, 0.3, "folding pole")
-    fixed("Xcasp1, Xcasp2", pmos, BRANCH, 1.0, 0.3, 0.3, "low VSG for headroom")
-    fixed("Xload1, Xload2", pmos, BRANCH, 0.3, 2.0, 0.1, "load mirror")
+    fixed("Xcasn1, Xcasn2", nmos, BRANCH, 0.5, 0.3, "folding pole")
+    fixed("Xcasp1, Xcasp2", pmos, BRANCH, 1.0, 0.3, "low VSG for headroom")
+    fixed("Xload1, Xload2", pmos, BRANCH, 0.3, 2.0, "load mirror", vds=0.1)
 
-    print(f"{'device':16} {'I/nA':>6} {'W/um':>5} {'L/um':>5} {'gm/ID':>6} {'VGS/V':>6}  reason")
-    for name, current, width, length, gm_id, vgs, reason in rows:
-        print(f"{name:16} {current * 1e9:6.0f} {width:5.2f} {length:5.2f} {gm_id:6.1f} {vgs:6.3f}  {reason}")
+    devices.print()
 
     # loop estimate
     gm = pair_gm_id * PAIR

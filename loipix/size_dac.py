@@ -1,7 +1,7 @@
 """Sizes of the trim DAC devices from the gm/ID tables."""
 
 from loipix.size_disc import PAIR
-from loipix.tables import Table
+from loipix.tables import Devices, Table
 
 IB_DAC = 3.5e-9
 STEP = 4e-3
@@ -20,14 +20,12 @@ def main():
     print(f"gm1 {gm1 * 1e6:.2f} uS, unit {unit * 1e9:.2f} nA for a {STEP * 1e3:.0f} mV step")
     print(f"with {IB_DAC * 1e9:.1f} nA units the step would be {2 * IB_DAC / gm1 * 1e3:.2f} mV\n")
 
-    rows = [("Xmbn, Xmbs", nmos, IB_DAC, UNIT_WIDTH_UM, "IB_DAC diode and copy"),
-            ("Xmbp", pmos, IB_DAC, reference_width, "wider than a unit to scale it"),
-            ("Xmu0..6", pmos, unit, UNIT_WIDTH_UM, "unit, narrowest for the longest L")]
-    print(f"{'device':12} {'I/nA':>6} {'W/um':>5} {'L/um':>5} {'gm/ID':>6} {'VGS/V':>6}  reason")
-    for name, table, current, width, reason in rows:
-        gm_id, point = table.at_current_density(current / width, LENGTH_UM)
-        print(f"{name:12} {current * 1e9:6.2f} {width:5.2f} {LENGTH_UM:5.1f} {gm_id:6.1f} {point['vgs']:6.3f}  {reason}")
-    print(f"{'switches':12} {'':>6} {0.15:5.2f} {0.13:5.2f}  minimum, fully on or off")
+    devices = Devices()
+    devices.fixed("Xmbn, Xmbs", nmos, IB_DAC, UNIT_WIDTH_UM, LENGTH_UM, "IB_DAC diode and copy")
+    devices.fixed("Xmbp", pmos, IB_DAC, reference_width, LENGTH_UM, "wider than a unit to scale it")
+    devices.fixed("Xmu0..6", pmos, unit, UNIT_WIDTH_UM, LENGTH_UM, "unit, narrowest for the longest L")
+    devices.print()
+    print("switches: W 0.15 um, L 0.13 um, minimum, fully on or off")
     print(f"\nsupply {(2 * IB_DAC + 7 * unit) * 1e9:.1f} nA")
     return 0
 

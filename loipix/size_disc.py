@@ -1,6 +1,6 @@
 """Sizes of the discriminator devices from the gm/ID tables."""
 
-from loipix.tables import Table
+from loipix.tables import Devices, Table
 
 REFERENCE = 10e-9
 TAIL = 120e-9
@@ -14,25 +14,21 @@ C_WIRE_TA = 2e-15
 
 def main():
     nmos, pmos = Table("nmos", 27), Table("pmos", 27)
-    rows = []
-
-    def fixed(name, table, current, width_um, length_um, reason, vds=0.3):
-        gm_id, point = table.at_current_density(current / width_um, length_um, vds)
-        rows.append((name, current, width_um, length_um, gm_id, point["vgs"], reason))
-        return gm_id, point
+    devices = Devices()
+    fixed = devices.fixed
 
     # preamplifier pair from its gm/ID
     pair_gm_id = 26
     pair = pmos.at_gm_id(pair_gm_id, 1.0)
     pair_width = round(PAIR / pair["id_per_um"], 1)
-    rows.append(("Xm1, Xm2", PAIR, pair_width, 1.0, pair_gm_id, pair["vgs"], "weak inversion, about 1 um2"))
+    devices.add("Xm1, Xm2", PAIR, pair_width, 1.0, pair_gm_id, pair["vgs"], "weak inversion, about 1 um2")
     gm1 = pair_gm_id * PAIR
 
     # Two 0.15/10 diodes in series act as one 0.15/20 device, which sits where a 0.15/10
     # device carries twice the current.
     load_current = PAIR + DAC_MEAN
     load_gm_id, load = nmos.at_current_density(2 * load_current / 0.15, 10.0)
-    rows.append(("Xm3a/b, Xm4a/b", load_current, 0.15, 20.0, load_gm_id, load["vgs"], "two L=10 in series"))
+    devices.add("Xm3a/b, Xm4a/b", load_current, 0.15, 20.0, load_gm_id, load["vgs"], "two L=10 in series")
     gm_load = load_gm_id * load_current
 
     # decision stage
@@ -47,9 +43,7 @@ def main():
     fixed("Xm9", pmos, DECISION, 8 * 0.3, 2.0, "8 x reference")
     fixed("Xmh", pmos, HYSTERESIS, 0.15, 5.0, "W/2 and L x 2.5 of the reference")
 
-    print(f"{'device':16} {'I/nA':>6} {'W/um':>5} {'L/um':>5} {'gm/ID':>6} {'VGS/V':>6}  reason")
-    for name, current, width, length, gm_id, vgs, reason in rows:
-        print(f"{name:16} {current * 1e9:6.1f} {width:5.2f} {length:5.2f} {gm_id:6.1f} {vgs:6.3f}  {reason}")
+    devices.print()
 
     # preamplifier gain and speed
     gain = gm1 / gm_load

@@ -98,6 +98,28 @@ class Table:
         return current / self.at_gm_id(gm_id, length_um, vds)["id_per_um"]
 
 
+class Devices:
+    """The sized devices of one block, each a row of current, W, L, gm/ID, VGS and reason."""
+
+    def __init__(self):
+        self.rows = []
+
+    def add(self, name, current, width_um, length_um, gm_id, vgs, reason):
+        self.rows.append((name, current, width_um, length_um, gm_id, vgs, reason))
+
+    def fixed(self, name, table, current, width_um, length_um, reason, vds=0.3):
+        """A device whose W and L are chosen: its gm/ID and point follow from its current density."""
+        gm_id, point = table.at_current_density(current / width_um, length_um, vds)
+        self.add(name, current, width_um, length_um, gm_id, point["vgs"], reason)
+        return gm_id, point
+
+    def print(self):
+        width = max(len(row[0]) for row in self.rows)
+        print(f"{'device':{width}} {'I/nA':>6} {'W/um':>5} {'L/um':>5} {'gm/ID':>6} {'VGS/V':>6}  reason")
+        for name, current, width_um, length_um, gm_id, vgs, reason in self.rows:
+            print(f"{name:{width}} {current * 1e9:6.2f} {width_um:5.2f} {length_um:5.2f} {gm_id:6.1f} {vgs:6.3f}  {reason}")
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     for device in ("nmos", "pmos"):
