@@ -3,22 +3,23 @@ loipix discriminator delays with CSA output shapes
 .include ../spice/loipix_dac.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vbl=0.40 vth={vbl+0.014} slope=40e3
+.include settings.spice
+.param vth={vbl+vth_offset} slope=40e3
 
 * supply and bias
 vdd vdd 0 {vdd}
-idisc vdd ib_disc 10n
-idac vdd ib_dac 3.5n
+idisc vdd ib_disc {ib_disc}
+idac ib_dac 0 {ib_dac}
 
 * threshold and trim code 3
 vth vth_s 0 {vth}
-rth vth_s inn 10k
+rth vth_s inn {ref_r}
 vtrim0 trim0_s 0 pwl(0 0 1n {vdd})
 vtrim1 trim1_s 0 pwl(0 0 1n {vdd})
 vtrim2 trim2_s 0 0
-rtrim0 trim0_s trim0 10k
-rtrim1 trim1_s trim1 10k
-rtrim2 trim2_s trim2 10k
+rtrim0 trim0_s trim0 {trim_r}
+rtrim1 trim1_s trim1 {trim_r}
+rtrim2 trim2_s trim2 {trim_r}
 
 * CSA output: a 300 e- pulse at 5 us, then 20, 70 and 230 mV over VTH at 10, 15 and 20 us.
 * Each rises in 130 ns and falls at 40 mV/us, the discharge slope of Cf.

@@ -4,20 +4,21 @@ loipix loop: phase margin of the charge amplifier with OUT at its baseline
 .include ../spice/loipix_fb.spice
 .include ../spice/loipix_disc.spice
 .include ../spice/loipix_dac.spice
+.include settings.spice
 
 * supply and bias currents
 Vsupply VDD 0 {vdd}
-Ibias_csa VDD IB_CSA 30n
-Ibias_cas VDD IB_CAS 20n
-Ibias_fb VDD IB_FB 1n
-Ibias_disc VDD IB_DISC 10n
-Ibias_dac VDD IB_DAC 3.5n
+Ibias_csa VDD IB_CSA {ib_csa}
+Ibias_cas VDD IB_CAS {ib_cas}
+Ibias_fb IB_FB 0 {ib_fb}
+Ibias_disc VDD IB_DISC {ib_disc}
+Ibias_dac IB_DAC 0 {ib_dac}
 
 * baseline and threshold references
-Vbaseline vbl_source 0 0.40
-Rbaseline vbl_source VBL 10k
-Vthreshold vth_source 0 0.414
-Rthreshold vth_source VTH 10k
+Vbaseline vbl_source 0 {vbl}
+Rbaseline vbl_source VBL {ref_r}
+Vthreshold vth_source 0 {vbl+vth_offset}
+Rthreshold vth_source VTH {ref_r}
 
 * Cf sits inside loipix_csa, so the loop is rebuilt from the amplifier and its capacitors
 * to open it at OUT.
@@ -29,9 +30,9 @@ Xsensor IN loipix_sensor ileak={ileak}
 
 * trim DAC at code 3, and the wire loads of the pixel top
 Vtrim_high trim_high 0 {vdd}
-Rtrim0 trim_high TRIM0 10k
-Rtrim1 trim_high TRIM1 10k
-Rtrim2 0 TRIM2 10k
+Rtrim0 trim_high TRIM0 {trim_r}
+Rtrim1 trim_high TRIM1 {trim_r}
+Rtrim2 0 TRIM2 {trim_r}
 Xdac TRIM0 TRIM1 TRIM2 IB_DAC TA TB VDD 0 loipix_dac
 Xwire_in IN 0 cparasitic c=0.5f
 Xwire_out OUT 0 cparasitic c=1.5f

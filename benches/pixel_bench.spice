@@ -1,14 +1,16 @@
 * loipix pixel in its bench: supply, bias currents, references, trim bits, sensor and HIT load
 
-.param vbl=0.40 vth_offset=14m code=3 trim_r=10k ref_r=10k ramp_from=1 shot_noise=0
+.include settings.spice
+.param code=3 ramp_from=1 shot_noise=0
 
-* supply; every bias current is drawn from VDD, and all of them ramp together when ramp_from is 0
+* Supply and bias currents, which ramp together when ramp_from is 0. IB_FB and IB_DAC are pulled
+* out of the pixel and the others are pushed in, so every bias current is drawn from VDD.
 Vsupply VDD 0 PWL(0 {vdd*ramp_from} 10u {vdd})
-Ibias_csa VDD IB_CSA PWL(0 {30n*ramp_from} 10u 30n)
-Ibias_cas VDD IB_CAS PWL(0 {20n*ramp_from} 10u 20n)
-Ibias_fb VDD IB_FB PWL(0 {1n*ramp_from} 10u 1n)
-Ibias_disc VDD IB_DISC PWL(0 {10n*ramp_from} 10u 10n)
-Ibias_dac VDD IB_DAC PWL(0 {3.5n*ramp_from} 10u 3.5n)
+Ibias_csa VDD IB_CSA PWL(0 {ib_csa*ramp_from} 10u {ib_csa})
+Ibias_cas VDD IB_CAS PWL(0 {ib_cas*ramp_from} 10u {ib_cas})
+Ibias_fb IB_FB 0 PWL(0 {ib_fb*ramp_from} 10u {ib_fb})
+Ibias_disc VDD IB_DISC PWL(0 {ib_disc*ramp_from} 10u {ib_disc})
+Ibias_dac IB_DAC 0 PWL(0 {ib_dac*ramp_from} 10u {ib_dac})
 
 * baseline and threshold references through their source resistance
 Vbaseline vbl_source 0 PWL(0 {vbl*ramp_from} 10u {vbl})

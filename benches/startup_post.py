@@ -10,19 +10,20 @@ from loipix.post import run, run_folder
 from loipix.waveform import read_columns, settle_time
 
 BAND = 5e-3
-FLOOD_AT = 100e-6
+FLOOD_AT = 600e-6
+FINAL_FROM = 750e-6
 
 
 def main():
     folder = run_folder()
     time, (out,) = read_columns(folder / "startup_ramp.txt", ["out"])
-    settle, final = settle_time(time, out, BAND, 180e-6)
+    settle, final = settle_time(time, out, BAND, FINAL_FROM)
     print(f"settle_us = {settle * 1e6:.3f}")
     print(f"baseline_mv = {final * 1e3:.3f}")
 
     time, (out,) = read_columns(folder / "startup_flood.txt", ["out"])
     after = time >= FLOOD_AT
-    recovered, _final = settle_time(time[after], out[after], BAND, 280e-6)
+    recovered, _final = settle_time(time[after], out[after], BAND, FINAL_FROM)
     print(f"recovery_us = {(recovered - FLOOD_AT) * 1e6:.3f}")
 
 

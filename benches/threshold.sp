@@ -37,10 +37,13 @@ foreach code 3 4
   set static_$code = "$&static_e"
   echo "static_code{$code}_e = $&static_e"
 
-* pulse threshold: the smallest charge that fires, by bisection to 2.3 e-
-  set low = 50
-  set high = 350
-  repeat 7
+* pulse threshold: the smallest charge that fires, by bisection to 1.6 e-; a bound that
+* never moves means the threshold lies outside the search, which is an error
+  set low = 0
+  set high = 400
+  set fired = 0
+  set missed = 0
+  repeat 8
     let middle = ($low + $high)/2
     set middle = "$&middle"
     alterparam charge=$middle
@@ -49,25 +52,32 @@ foreach code 3 4
     meas tran hit_peak max v(hit) from=5u to=8u
     if hit_peak > half_vdd
       set high = $middle
+      set fired = 1
     else
       set low = $middle
+      set missed = 1
     end
+  end
+  if $fired = 0
+    echo "error: code $code fires at no charge up to 400 e-"
+    quit 1
+  end
+  if $missed = 0
+    echo "error: code $code fires at every charge down to 2 e-"
+    quit 1
   end
   let pulse_e = ($low + $high)/2
   set pulse_$code = "$&pulse_e"
   echo "pulse_code{$code}_e = $&pulse_e"
 end
 
-* the nominal pixel trims to the code whose static threshold lies nearer 200 e-
+* middle codes against 200 e-, and the room that 300 e- has above both
 let step_e = $static_4 - $static_3
-let pulse_threshold_e = $pulse_3
-if abs($static_4 - 200) < abs($static_3 - 200)
-  let pulse_threshold_e = $pulse_4
-end
-let centre_error_steps = abs(pulse_threshold_e - 200)/step_e
+let middle_error_steps = abs(($pulse_3 + $pulse_4)/2 - 200)/step_e
+let margin_300e = 300 - max($pulse_3, $pulse_4)
 let agreement_3 = abs($pulse_3 - $static_3)/step_e
 let agreement_4 = abs($pulse_4 - $static_4)/step_e
-let pulse_static_steps = (agreement_3 + agreement_4 + abs(agreement_3 - agreement_4))/2
-print step_e pulse_threshold_e centre_error_steps pulse_static_steps
+let pulse_static_steps = max(agreement_3, agreement_4)
+print step_e middle_error_steps margin_300e pulse_static_steps
 .endc
 .end

@@ -77,3 +77,25 @@ def dispersion(values):
     if not np.all(np.isfinite(values)):
         raise MeasurementError("values hold non-finite entries")
     return float(np.std(values, ddof=1))
+
+
+def pulse_threshold(charges, fired):
+    """Smallest charge that fires, as the midpoint between the grid points either side of it.
+
+    The charges must rise by a constant step. A grid whose ends do not bracket the threshold,
+    or where a charge fires and a larger one then does not, is an error.
+    """
+    charges = np.asarray(charges, dtype=float)
+    fired = np.asarray(fired, dtype=bool)
+    if charges.ndim != 1 or charges.shape != fired.shape or len(charges) < 2:
+        raise MeasurementError("the charge grid and its results differ in shape or hold under two points")
+    if not np.all(np.isfinite(charges)) or not np.all(np.diff(charges) > 0):
+        raise MeasurementError("the charge grid must rise")
+    if fired[0]:
+        raise MeasurementError(f"the smallest charge of the grid, {charges[0]:g} e-, already fires")
+    if not fired[-1]:
+        raise MeasurementError(f"no charge of the grid fires, up to {charges[-1]:g} e-")
+    first = int(np.argmax(fired))
+    if not np.all(fired[first:]):
+        raise MeasurementError(f"{charges[first]:g} e- fires but a larger charge does not")
+    return float((charges[first - 1] + charges[first]) / 2)

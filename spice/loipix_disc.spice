@@ -25,7 +25,7 @@ Xm8 X Q VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 $ same as Xm7
 Xmc X X Q VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 $ clamps X near 0.5 V during a hit for a short falling delay
 
 * hysteresis
-Xmh S PB VDD VDD sg13_lv_pmos w=0.15u l=5u ng=1 $ a fifth of the reference, 2 nA for about 2 mV at the input
+Xmh S PB VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ about 1 nA for 1.2 mV at the input, 2.3 mV at ff 70 C, where more would hold HIT at rest
 Xmhq Q HIT S VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ to Q at rest, raises the rising trip
 Xmhx X Y S VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ to X during a hit, lowers the falling trip
 

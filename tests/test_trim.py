@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from loipix.errors import MeasurementError
-from loipix.trim import dispersion, find_trip, pick_code, threshold_e
+from loipix.trim import dispersion, find_trip, pick_code, pulse_threshold, threshold_e
 
 VDD = 1.2
 LEVEL = VDD / 2
@@ -136,3 +136,29 @@ def test_dispersion_is_the_sample_deviation():
 def test_dispersion_needs_two_values():
     with pytest.raises(MeasurementError):
         dispersion([200.0])
+
+
+def test_pulse_threshold_is_the_midpoint_of_the_firing_edge():
+    charges = np.arange(100, 300, 5)
+    assert pulse_threshold(charges, charges > 212) == pytest.approx(212.5)
+    assert pulse_threshold(charges, charges > 102) == pytest.approx(102.5)
+
+
+def test_pulse_threshold_outside_the_grid_fails():
+    charges = np.arange(100, 300, 5)
+    with pytest.raises(MeasurementError):
+        pulse_threshold(charges, charges > 50)
+    with pytest.raises(MeasurementError):
+        pulse_threshold(charges, charges > 400)
+
+
+def test_pulse_threshold_needs_a_rising_grid_and_monotonic_hits():
+    charges = np.arange(100, 300, 5)
+    with pytest.raises(MeasurementError):
+        pulse_threshold(charges[::-1], charges[::-1] > 200)
+    fired = charges > 200
+    fired[-3] = False
+    with pytest.raises(MeasurementError):
+        pulse_threshold(charges, fired)
+    with pytest.raises(MeasurementError):
+        pulse_threshold(charges[:5], fired)
