@@ -5,13 +5,17 @@ export PYTHONPATH := $(CURDIR)
 
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizes signoff test check pending plots results tolerance clean
+.PHONY: all setup tables sizes layout signoff test check pending plots results tolerance crossings clean
 
-all: tables
+all: tables layout
 
-tables: build/tables/nmos_27C.npz
+# Python packages of the scripts and tests (ngspice, the kit and signoff are on the machine)
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest gdstk
 
-build/tables/nmos_27C.npz: loipix/tables.py loipix/spice.py
+tables: build/tables/nmos_w1_27C.npz
+
+build/tables/nmos_w1_27C.npz: loipix/tables.py loipix/spice.py
 	$(PYTHON) -m loipix.tables
 
 sizes: tables
@@ -19,7 +23,11 @@ sizes: tables
 	$(PYTHON) -m loipix.size_disc
 	$(PYTHON) -m loipix.size_dac
 
-signoff: tables
+# GDS of every drawn cell into build/gds, devices from the kit's PCells
+layout:
+	$(PYTHON) -m layout.draw
+
+signoff: tables layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -15,6 +15,8 @@ Rnoise_input noise_input IN 1e15 noisy=0
 noise v(xpixel.out) vnoise_input dec 40 1k 100meg 1
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
+set filetype=ascii
+write noise_devices.raw
 setplot noise2
 let leakage_noise_uv = onoise_total_r.xsensor.rshot*1e6
 print leakage_noise_uv

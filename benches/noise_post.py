@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from loipix.errors import MeasurementError
-from loipix.noise import enc_electrons, integrate
+from loipix.noise import budget, enc_electrons, integrate, read_raw
 from loipix.post import run, run_folder
 from loipix.waveform import read_columns
 
@@ -32,6 +32,20 @@ def main():
     rms = integrate(frequency, density, 1e3, 100e6)
     print(f"enc_e = {enc_electrons(rms, gain):.4g}")
     print(f"onoise_uv = {rms * 1e6:.4g}")
+
+    # five largest contributors, from the per-device densities
+    names, values = read_raw(folder / "noise_devices.raw")
+    for name, share in budget(names, values, 1e3, 100e6)[:5]:
+        print(f"share_{device_label(name)}_pct = {share * 100:.2f}")
+
+
+def device_label(name):
+    """onoise_n.xpixel.xcsa.xamp.xin.nsg13_lv_pmos becomes xcsa_xamp_xin."""
+    parts = name.removeprefix("onoise_").split(".")
+    parts = [part for part in parts[1:] if part != "xpixel"] if len(parts) > 1 else parts
+    if len(parts) > 1 and parts[-1].startswith(("nsg13", "r1")):
+        parts = parts[:-1]
+    return "_".join(parts).replace("-", "_")
 
 
 if __name__ == "__main__":

@@ -6,15 +6,12 @@ Cdetector IN 0 2f
 * leakage
 Ileak IN 0 {ileak}
 
-* Shot noise of the leakage, 2 q ileak, as the thermal noise of 2 UT/ileak. The resistor
-* goes to a copy of the DC level of IN so that it carries no DC current, and tc1 keeps
-* 4kT/R at 2 q ileak at every temperature. A resistance written with temper is noiseless
-* in ngspice, so temper must not appear here. The held copy starts at ground in a transient
-* from uic, where the resistor would leak tens of pA, so it is present only with shot=1 (.noise).
+* Shot noise of the leakage, 2 q ileak, as the thermal noise of 2 UT/ileak. The far end of the
+* resistor follows IN through a unity-gain source, so it carries no current in DC or transient
+* while its noise current still flows into IN. tc1 keeps 4kT/R at 2 q ileak at every
+* temperature; a resistance written with temper is noiseless in ngspice.
 Rshot IN quiet r={shot > 0 ? 2*1.380649e-23*300.15/(1.602176634e-19*max(ileak,1e-18)) : 1e30} tc1={1/300.15}
-Equiet quiet 0 held 0 1
-Rhold IN held 1e12 noisy=0
-Chold held 0 1
+Equiet quiet 0 IN 0 1
 
 * test charge
 Xsignal IN loipix_charge charge_e={charge_e} start={start}

@@ -79,3 +79,53 @@ def enc_electrons(rms_volts, gain_volts_per_electron):
     if not np.isfinite(rms_volts) or rms_volts < 0:
         raise MeasurementError(f"rms noise must be a non-negative number, got {rms_volts!r} V")
     return float(rms_volts / gain_volts_per_electron)
+
+
+def read_raw(path):
+    """Names and values of an ngspice ASCII raw file of one real plot, as (names, array)."""
+    from pathlib import Path
+
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        start = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise MeasurementError(f"{path}: not an ngspice ASCII raw file") from None
+    if any(line.startswith("Flags:") and "complex" in line for line in lines[:first]):
+        raise MeasurementError(f"{path}: complex plots are not read")
+    names = [line.split()[1] for line in lines[first:first + count]]
+    try:
+        tokens = np.array(" ".join(lines[start:]).split(), dtype=float)
+    except ValueError:
+        raise MeasurementError(f"{path}: the values hold a word that is not a number") from None
+    if tokens.size != points * (count + 1):
+        raise MeasurementError(f"{path}: {tokens.size} values, expected {points * (count + 1)}")
+    return names, tokens.reshape(points, count + 1)[:, 1:]
+
+
+def budget(names, values, f_low=1e3, f_high=100e6):
+    """Each device's share of the output noise power over the band, largest first.
+
+    A device total is an onoise_ vector that is not a part (NAME_suffix) of another one. The
+    totals must add up to onoise_spectrum within 1 %, or the split is not trusted.
+    """
+    index = {name: number for number, name in enumerate(names)}
+    for needed in ("frequency", "onoise_spectrum"):
+        if needed not in index:
+            raise MeasurementError(f"the noise plot has no vector {needed}")
+    frequency = values[:, index["frequency"]]
+    candidates = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in candidates
+              if not any(name.startswith(other + "_") for other in candidates if other != name)]
+    power = {name: integrate(frequency, values[:, index[name]], f_low, f_high) ** 2 for name in totals}
+    whole = integrate(frequency, values[:, index["onoise_spectrum"]], f_low, f_high) ** 2
+    if whole <= 0 or abs(sum(power.values()) / whole - 1) > 0.01:
+        raise MeasurementError(f"device noise adds up to {sum(power.values()):.4g} V2, "
+                               f"the output spectrum to {whole:.4g} V2")
+    shares = sorted(((value / whole, name) for name, value in power.items()), reverse=True)
+    return [(name, share) for share, name in shares]

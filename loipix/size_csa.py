@@ -19,6 +19,7 @@ C_LOAD = 55e-15 + 5e-15
 
 def main():
     nmos, pmos = Table("nmos", 27), Table("pmos", 27)
+    nmos_finger, pmos_finger = Table("nmos", 27, FINGER_UM), Table("pmos", 27, FINGER_UM)
     devices = Devices()
     fixed = devices.fixed
 
@@ -29,11 +30,11 @@ def main():
     devices.add("Xin, Xref", PAIR, pair_width, 1.0, pair_gm_id, pair["vgs"], "weak inversion, about 1 um2")
 
     # mirrors from 0.15 um fingers
-    fixed("Xtail", pmos, TAIL, 30 * FINGER_UM, 2.0, "30 fingers of the VBP unit")
-    fixed("Xbias_tail_p", pmos, UNIT, FINGER_UM, 2.0, "tail unit")
-    fixed("Xbias_csa", nmos, 3 * UNIT, 3 * FINGER_UM, 10.0, "IB_CSA diode")
-    fixed("Xsink1, Xsink2", nmos, SINK, 10 * FINGER_UM, 10.0, "ten IB_CAS fingers")
-    fixed("Xbias_cas", nmos, 2 * UNIT, FINGER_UM, 10.0, "IB_CAS diode")
+    fixed("Xtail", pmos_finger, TAIL, 30 * FINGER_UM, 2.0, "30 fingers of the VBP unit")
+    fixed("Xbias_tail_p", pmos_finger, UNIT, FINGER_UM, 2.0, "tail unit")
+    fixed("Xbias_csa", nmos_finger, 3 * UNIT, 3 * FINGER_UM, 10.0, "IB_CSA diode")
+    fixed("Xsink1, Xsink2", nmos_finger, SINK, 10 * FINGER_UM, 10.0, "ten IB_CAS fingers")
+    fixed("Xbias_cas", nmos_finger, 2 * UNIT, FINGER_UM, 10.0, "IB_CAS diode")
 
     # cascodes and load mirror
     fixed("Xcasn1, Xcasn2", nmos, BRANCH, 0.5, 0.3, "folding pole")

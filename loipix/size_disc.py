@@ -6,7 +6,7 @@ REFERENCE = 10e-9
 TAIL = 120e-9
 PAIR = TAIL / 2
 DECISION = 80e-9
-HYSTERESIS = 2e-9
+HYSTERESIS = 1e-9
 DAC_MEAN = 3.5 * 3.1e-9
 C_WIRE_TA = 2e-15
 
@@ -14,6 +14,7 @@ C_WIRE_TA = 2e-15
 
 def main():
     nmos, pmos = Table("nmos", 27), Table("pmos", 27)
+    pmos_finger = Table("pmos", 27, 0.15)
     devices = Devices()
     fixed = devices.fixed
 
@@ -41,7 +42,7 @@ def main():
     fixed("Xmbp, Xmdp", pmos, REFERENCE, 0.3, 2.0, "PMOS reference")
     fixed("Xm0", pmos, TAIL, 12 * 0.3, 2.0, "12 x reference")
     fixed("Xm9", pmos, DECISION, 8 * 0.3, 2.0, "8 x reference")
-    fixed("Xmh", pmos, HYSTERESIS, 0.15, 5.0, "W/2 and L x 2.5 of the reference")
+    fixed("Xmh", pmos_finger, HYSTERESIS, 0.15, 10.0, "W/2 and L x 5 of the reference")
 
     devices.print()
 

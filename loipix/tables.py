@@ -1,7 +1,9 @@
 """gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, generated from the kit with ngspice.
 
-Run as `python3 -m loipix.tables` to write build/tables/{device}_{temp}C.npz. Each file holds,
-per length and drain voltage, the gate sweep with ID, gm, gds and Cgg of a 1 um wide device.
+Run as `python3 -m loipix.tables` to write build/tables/{device}_w{width}_{temp}C.npz. Each file
+holds, per length and drain voltage, the gate sweep with ID, gm, gds and Cgg of one device of
+that width: 1 um, and the 0.15 um finger that every mirror is built from, since narrow SG13G2
+devices carry much more current per micron than wide ones.
 """
 
 import sys
@@ -14,20 +16,25 @@ from loipix import spice
 LENGTHS_UM = [0.13, 0.3, 0.5, 1.0, 2.0, 5.0, 10.0]
 VDS = [0.1, 0.3, 0.6]
 TEMPS = [0, 27, 70]
-WIDTH_UM = 1.0
+WIDTHS_UM = [1.0, 0.15]
 STEP = 0.005
 OUT = Path("build/tables")
 
 
-def deck(device, temp):
+def table_path(device, temp, width_um, folder=OUT):
+    width = f"{width_um:g}".replace(".", "p")
+    return Path(folder) / f"{device}_w{width}_{temp}C.npz"
+
+
+def deck(device, temp, width_um):
     sign = -1 if device == "pmos" else 1
-    lines = [f"gm/ID table {device} {temp} C", spice.header("tt", temp), f"vg g 0 0"]
+    lines = [f"gm/ID table {device} {width_um:g} um {temp} C", spice.header("tt", temp), "vg g 0 0"]
     probes = []
     for i, length in enumerate(LENGTHS_UM):
         for j, vds in enumerate(VDS):
             name = f"m{i}_{j}"
             lines.append(f"vd{name} d{name} 0 {sign * vds}")
-            lines.append(f"x{name} d{name} g 0 0 sg13_lv_{device} w={WIDTH_UM}u l={length}u ng=1")
+            lines.append(f"x{name} d{name} g 0 0 sg13_lv_{device} w={width_um}u l={length}u ng=1")
             for quantity in ("ids", "gm", "gds", "cgg"):
                 probes.append(f"@n.x{name}.nsg13_lv_{device}[{quantity}]")
     lines += [".control", "save " + " ".join(probes),
@@ -36,22 +43,22 @@ def deck(device, temp):
     return "\n".join(lines) + "\n"
 
 
-def generate(device, temp, folder=OUT):
-    work = folder / f"{device}_{temp}C"
-    spice.run(deck(device, temp), work)
+def generate(device, temp, width_um, folder=OUT):
+    work = folder / f"{device}_w{width_um:g}_{temp}C"
+    spice.run(deck(device, temp, width_um), work)
     vgs, values = spice.read_wrdata(work / "table.txt", 4 * len(LENGTHS_UM) * len(VDS))
     shape = (len(vgs), len(LENGTHS_UM), len(VDS), 4)
     values = values.reshape(shape)
-    np.savez(folder / f"{device}_{temp}C.npz", vgs=np.abs(vgs), length_um=LENGTHS_UM, vds=VDS,
-             width_um=WIDTH_UM, id=np.abs(values[..., 0]), gm=np.abs(values[..., 1]),
+    np.savez(table_path(device, temp, width_um, folder), vgs=np.abs(vgs), length_um=LENGTHS_UM, vds=VDS,
+             width_um=width_um, id=np.abs(values[..., 0]), gm=np.abs(values[..., 1]),
              gds=np.abs(values[..., 2]), cgg=np.abs(values[..., 3]))
 
 
 class Table:
     """One device at one temperature; look-ups at a length and drain voltage on the grid."""
 
-    def __init__(self, device, temp=27, folder=OUT):
-        path = Path(folder) / f"{device}_{temp}C.npz"
+    def __init__(self, device, temp=27, width_um=1.0, folder=OUT):
+        path = table_path(device, temp, width_um, folder)
         if not path.exists():
             raise FileNotFoundError(f"{path} is missing; run `make tables` first")
         data = np.load(path)
@@ -123,9 +130,10 @@ class Devices:
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     for device in ("nmos", "pmos"):
-        for temp in TEMPS:
-            generate(device, temp)
-            print(f"table {device} {temp} C written")
+        for width_um in WIDTHS_UM:
+            for temp in TEMPS:
+                generate(device, temp, width_um)
+                print(f"table {device} {width_um:g} um {temp} C written")
     return 0
 
 
