@@ -53,5 +53,9 @@ results:
 tolerance: tables
 	$(PYTHON) scripts/tolerance_check.py
 
+# outside CI: each block's shortest bench at the crossings, into doc/crossings.rst
+crossings: tables
+	$(PYTHON) scripts/crossings.py
+
 clean:
 	rm -rf build

@@ -29,14 +29,18 @@ def header(process="tt", temp=27.0, vdd=1.2, res="typ", cap="typ"):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name="run", timeout=600):
-    """Write deck to folder/name.sp, run ngspice in batch mode and return the log text."""
+def run(deck, folder, name="run", timeout=600, init=()):
+    """Write deck to folder/name.sp, run ngspice in batch mode and return the log text.
+
+    init holds more lines for the folder's .spiceinit, such as an optran setting.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     osdi = sorted(OSDI.glob("*.osdi"))
     if not osdi:
         raise SimulationError(f"no OSDI models under {OSDI}")
-    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi) + "set num_threads=1\n")
+    lines = [f"osdi {path}" for path in osdi] + ["set num_threads=1"] + list(init)
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=timeout)
