@@ -1,11 +1,11 @@
 loipix csa: open-loop DC gain of the charge amplifier
-.param vbl=0.40
+.include settings.spice
 .csparam baseline={vbl} level={vbl+0.1}
 
 * supply, bias currents and baseline
 Vsupply VDD 0 {vdd}
-Ibias_csa VDD IB_CSA 30n
-Ibias_cas VDD IB_CAS 20n
+Ibias_csa VDD IB_CSA {ib_csa}
+Ibias_cas VDD IB_CAS {ib_cas}
 Vbaseline VBL 0 {vbl}
 
 * Cf is open at DC, so sweeping IN gives the open-loop transfer

@@ -98,11 +98,17 @@ def charge_source(charges):
     return f"Isequence IN 0 PWL({pwl(points)})"
 
 
+def top_include(netlist):
+    """The pixel top's schematic, unless the netlist already holds the drawn pixel."""
+    text = Path(netlist).read_text().lower()
+    return "" if ".subckt loipix_pixel " in text else f".include {ROOT}/spice/loipix_pixel.spice"
+
+
 def deck(header, netlist, title, body, control):
     return f"""loipix trim {title}
 .include {header}
 .include {netlist}
-.include {ROOT}/spice/loipix_pixel.spice
+{top_include(netlist)}
 .include {ROOT}/benches/sensor.spice
 .include {ROOT}/benches/pixel_bench.spice
 .include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

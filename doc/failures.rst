@@ -1,24 +1,81 @@
 Design failures
 ===============
 
-Each note gives what failed, why, and what was done about it. Figures are from schematic
-runs at the corner named.
+Each note gives what failed, why, and what was done about it. Figures are from the schematic
+unless a note says extracted, at the corner named.
 
 Replica out of saturation at fast_hot
 -------------------------------------
 
 At fast_hot (ff, 70 C) a 0.15/10 um sg13_lv_nmos carries about 200 pA with its gate at its
-source, so the diode-connected replica settles with VGF only 6 to 12 mV above VBL. The replica
-devices then sit in the linear region, Mf does not, and Mf saturates at about 310 pA instead of
-IB_FB/10 = 100 pA. Gain falls to 57.6 uV/e- (more discharge during the rise), ToT at 1000 e-
-shrinks to 1.03 us against 2.11 us at typical (pulse bench, `signoff run`), and the hits bench
-misses the 300 e- pulse at trim code 4 at fast_hot. Three attempts are recorded. Lengthening
-Mf and the replica from 2 um to 10 um brought the current down from about 620 pA but cannot
-fix it, because the fix needs VGF below VBL. A level-shifted replica (drain held above its gate
-by a PMOS diode) was simulated and still pinned VGF at VBL through its own sink. A version fed
-from nA mirrors failed because a 1 nA NMOS diode at ff and 70 C sits at a gate voltage of only
-16 mV, where its copies are not saturated. The row `function`
-stays open at fast_hot until the replica is redesigned.
+source, so the first replica, ten diode-connected copies of Mf, settled with VGF only 6 to
+12 mV above VBL. The replica devices sat in the linear region while Mf did not, and Mf
+saturated at about 310 pA instead of 100 pA. Gain fell to 57.6 uV/e-, ToT at 1000 e- shrank
+to 1.03 us against 2.11 us at typical, and the hits bench missed 300 e- at trim code 4.
+Lengthening Mf and the replica from 2 um to 10 um only brought the error down from 620 pA.
+
+The replica now drives its gate from its drain D through a level shift, VGF = D - (VGS_M1 -
+VGS_M2). It took three attempts, each checked by a DC or transient run of the block alone at
+eight corners with Mf between IN at VBL and OUT 150 mV above it.
+
+1. The plan's cell, with a follower of ten 0.15/10 um units in series at 10 nA, gave Mf at
+   89 pA at typical and 61 pA at ff and 70 C. The replica was saturated, but the follower's
+   15 um2 of thin gate oxide on D drew 75 pA at typical and 370 pA at ff and 70 C of the 1 nA
+   meant for the replica. An NMOS diode at 1 nA, used for the bias mirrors, also fell out of
+   saturation there (VGS 25 mV).
+2. A single short follower (0.15/1 um) has almost no gate leakage, but its lower threshold
+   shrank the shift to 40 mV at ff and 70 C, and Mf rose to 136 pA.
+3. The follower is now one 0.15/10 um unit at about 14 nA (2 pA of gate leakage at ff and
+   70 C), and the density ratio comes from M2, ten parallel units at 100 pA each, so X rests
+   at VBL. The bench pulls IB_FB out of a PMOS diode, which sits 7 UT deep at ff and 70 C,
+   and PMOS copies feed D and M2. Mf now saturates at 96.1, 97.8 and 99.5 pA at slow_cold,
+   typical and fast_hot (`discharge`), and the replica loop has 81 to 87 degrees of phase
+   margin (`replica_loop`).
+
+Trim DAC step larger at fast_hot
+--------------------------------
+
+The DAC bias copied IB_DAC through an NMOS diode at 3.5 nA, which sits at 60 mV at ff and
+70 C and copied 1.34 times its input there. The unit was 4.29 nA at fast_hot against 3.25 nA
+at typical (`dac` on the extracted DAC). IB_DAC is now pulled out of a PMOS diode of the same
+size as a unit, and the unit is 3.20 to 3.21 nA at every corner.
+
+HIT held high at rest at fast_hot
+---------------------------------
+
+With VTH lowered to VBL + 11.2 mV, the hits bench found HIT high from the start at fast_hot
+and code 3. The baseline there sits 4.3 mV above VBL (10 pA of leakage through Mf, and the
+amplifier offset), the code 3 trip is 3.4 mV above OUT, and the hysteresis was 4.6 mV, so the
+release point lay above the resting OUT and a hit could never end. The hysteresis current is
+now halved (Xmh 10 um long), giving 1.5 mV at typical and 2.4 mV at fast_hot, the DAC step
+no longer grows at fast_hot, and VTH is VBL + 11.7 mV, which leaves 1.6 mV between the
+release point and the resting OUT at fast_hot, code 3.
+
+Held copy in the sensor model leaked in the operating point
+-----------------------------------------------------------
+
+The resistor that makes the leakage shot noise went to a copy of IN held on 1 F. Every
+operating point is the end of a transient, where that copy stays at ground, so the resistor
+drew 77 pA from IN at fast_hot. With the replica holding Mf at 100 pA this moved the noise
+bench's baseline to 450 mV and the ENC to 46.5 e-. The far end of the resistor now follows
+IN through a unity-gain source, so it carries no current in any analysis while its noise
+current still flows into IN (ENC 32.2 e- at fast_hot).
+
+Trim search before the replica settles
+--------------------------------------
+
+The new replica charges 300 fF on D from 1 nA and takes up to about 230 us to start, so the
+trim search, which ramped the supply and measured the gain at 30 us, found HIT high at its
+first code. The search and its check run now start from the transient operating point
+(500 us).
+
+Discriminator too slow once drawn
+---------------------------------
+
+The first drawing of the discriminator missed the 300 e- pulse of the `disc` bench at
+typical and slow_cold, because the wiring put 4.6 fF on the decision node X and every fF
+there adds about 13 ns to the rising delay. The block was redrawn around X (1.9 fF). The
+rising delay at 300 e- is still 138 ns against 81 ns on the schematic.
 
 Operating points that do not converge
 -------------------------------------

@@ -33,8 +33,8 @@ def main():
     fixed("Xtail", pmos_finger, TAIL, 30 * FINGER_UM, 2.0, "30 fingers of the VBP unit")
     fixed("Xbias_tail_p", pmos_finger, UNIT, FINGER_UM, 2.0, "tail unit")
     fixed("Xbias_csa", nmos_finger, 3 * UNIT, 3 * FINGER_UM, 10.0, "IB_CSA diode")
-    fixed("Xsink1, Xsink2", nmos_finger, SINK, 10 * FINGER_UM, 10.0, "ten IB_CAS fingers")
-    fixed("Xbias_cas", nmos_finger, 2 * UNIT, FINGER_UM, 10.0, "IB_CAS diode")
+    fixed("Xsink1, Xsink2", nmos_finger, SINK, 10 * FINGER_UM, 4.0, "ten IB_CAS fingers, short for VDSAT")
+    fixed("Xbias_cas", nmos_finger, 2 * UNIT, FINGER_UM, 4.0, "IB_CAS diode")
 
     # cascodes and load mirror
     fixed("Xcasn1, Xcasn2", nmos, BRANCH, 0.5, 0.3, "folding pole")

@@ -13,7 +13,7 @@ import numpy as np
 
 from loipix import spice
 
-LENGTHS_UM = [0.13, 0.3, 0.5, 1.0, 2.0, 5.0, 10.0]
+LENGTHS_UM = [0.13, 0.3, 0.5, 1.0, 2.0, 4.0, 5.0, 10.0]
 VDS = [0.1, 0.3, 0.6]
 TEMPS = [0, 27, 70]
 WIDTHS_UM = [1.0, 0.15]

@@ -13,6 +13,7 @@ step() {
 }
 
 step "gm/ID tables" make tables
+step "layouts" make layout
 step "sign-off" make signoff
 step "tests" make test
 step "pending" make pending

@@ -69,43 +69,55 @@ from gm/ID tables that `python3 -m loipix.tables` generates from the kit.
 | Trim DAC | `loipix_dac` | TRIM0, TRIM1, TRIM2, IB_DAC, TA, TB, VDD, VSS |
 | Pixel top | `loipix_pixel` | IN, VBL, VTH, IB_CSA, IB_CAS, IB_FB, IB_DISC, IB_DAC, TRIM0, TRIM1, TRIM2, HIT, VDD, VSS |
 
-The bench supplies the references and bias currents, all drawn from VDD:
+The bench supplies the references and bias currents. Their values are written once, in
+`benches/settings.spice`, which every deck and the trim command read. Every bias current is
+drawn from VDD: IB_FB and IB_DAC are pulled out of the pixel, from PMOS diodes inside it, and
+the others are pushed in.
 
 | Input | Value | Note |
 |---|---|---|
-| VBL | 0.40 V | through 10 kOhm |
-| VTH | VBL + 14 mV | through 10 kOhm; about 210 e- at typical |
-| IB_CSA | 30 nA | 300 nA tail |
-| IB_CAS | 20 nA | 200 nA folding sinks, 50 nA branches |
-| IB_FB | 1 nA | Mf saturates near 100 pA |
-| IB_DISC | 10 nA | 120 nA preamplifier, 80 nA decision stage |
-| IB_DAC | 3.5 nA | unit of about 3.2 nA, a step of about 65 e- |
+| VBL | 0.40 V | through 10 kOhm, 0.30 to 0.50 V allowed |
+| VTH | VBL + 11.7 mV | through 10 kOhm, one value at every corner |
+| IB_CSA | 30 nA, into the pin | 300 nA tail |
+| IB_CAS | 20 nA, into the pin | 200 nA folding sinks, 50 nA branches |
+| IB_FB | 1 nA, out of the pin | Mf saturates near 98 pA, the level shift draws about 14 nA more |
+| IB_DISC | 10 nA, into the pin | 120 nA preamplifier, 80 nA decision stage |
+| IB_DAC | 3.2 nA, out of the pin | unit of 3.2 nA, a step of about 64 e- |
 | TRIM | 0 to 7 | static pins through 10 kOhm |
 
 HIT is high exactly while OUT is above VTH. A higher trim code gives a higher threshold. The
 trim routine (`loipix/trim.py`) measures the threshold of every code with VTH falling slowly
 from far above OUT, which is the edge that a rising pulse meets, and picks the code nearest
-200 e-.
+200 e-. The trim bench then runs the same mismatch sample at the chosen code: the static
+threshold again (it must agree with the search within a tenth of a step), the charge sequence
+of the hits bench, and the pulse threshold in 5 e- steps.
+
+The feedback transistor's gate comes from a replica loop: ten copies of Mf carry the current
+that a PMOS mirror pushes into their common drain D, and a follower and a diode shift D down
+to VGF, so the replica stays saturated at every corner while Mf sits between OUT and IN.
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine; only its last
+The project needs `signoff`, the sign-off command installed on this machine. Only its last
 line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`. It also needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11
-with numpy, matplotlib and pytest.
+`signoff/pending`. It also needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's
+Python module in `$PYTHON_EXE` (for the kit's PCells), and Python 3.11.
 
 ```
-make signoff     # gm/ID tables, then signoff run on every configuration in signoff/
-make test        # pytest on the measurement, trim and post-processing code
+make setup       # Python packages: numpy, matplotlib, pytest and gdstk
+make check       # gm/ID tables, layouts, signoff run on every configuration, pytest, open items
 ```
 
-`make check` is the test command that CI runs: it builds the tables, runs both of the above,
-prints the wall time of each step and prints `signoff/pending`. Longer runs outside CI are
-`make tolerance` (the pulse and tot benches with ten times tighter tolerances) and `make plots`,
-and `make sizes` prints the sizing tables of the three sized blocks.
+`make check` is the test command that CI runs. It prints the wall time of each step and then
+`signoff/pending`. Its parts are `make tables`, `make layout` (GDS into build/gds), `make
+signoff` and `make test`. Longer runs outside CI are `make crossings` (each block's shortest
+bench at the crossings, into `doc/crossings.rst`), `make tolerance` (the pulse and tot benches
+with ten times tighter tolerances) and `make plots`, and `make sizes` prints the sizing tables
+of the sized blocks.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, with the bench or test that covers each
   finding.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
+- `doc/crossings.rst`: the crossing runs, failures too.
