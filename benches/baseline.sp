@@ -1,22 +1,19 @@
-loipix baseline: OUT at rest over 0 to 70 C and 0 to 10 pA of leakage, at the corner's process and supply, each point settled from a supply ramp
+loipix baseline: OUT at rest over 0 to 70 C and 0 to 10 pA of leakage, at the corner's process and supply
 .include ../spice/loipix_pixel.spice
 .include sensor.spice
 .include pixel_bench.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param ramp_from=0
-
 .control
-* The operating point with 10 pA of leakage often fails to converge, so every point is the end
-* of a transient from the supply ramp instead.
-save v(xpixel.out)
+* Each operating point is the end of the simulator's start-up transient, which outlasts the
+* start-up of the replica loop.
 foreach leakage 0 1e-11
   alterparam ileak=$leakage
   reset
   foreach celsius 0 27 70
     option temp=$celsius
-    tran 20n 40u uic
-    meas tran out_settled avg v(xpixel.out) from=35u to=40u
+    op
+    let out_settled = v(xpixel.out)
     set out_{$celsius}_{$leakage} = "$&out_settled"
   end
 end

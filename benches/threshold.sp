@@ -31,7 +31,7 @@ foreach code 3 4
   let top = vth_nominal + 0.045
   let bottom = vth_nominal - 0.045
   alter @vthreshold[pwl] = [ 0 $&top 3u $&top 48u $&bottom ]
-  tran 10n 48u
+  tran 10n 48u 0 50n
   meas tran vth_trip find v(vth) when v(hit)=half_vdd rise=1
   let static_e = (vth_nominal - vth_trip)/$gain
   set static_$code = "$&static_e"
@@ -48,7 +48,7 @@ foreach code 3 4
     set middle = "$&middle"
     alterparam charge=$middle
     reset
-    tran 5n 8u
+    tran 5n 8u 0 20n
     meas tran hit_peak max v(hit) from=5u to=8u
     if hit_peak > half_vdd
       set high = $middle

@@ -2,11 +2,12 @@
 
 The search is one transient from the operating point: a 1000 e- pulse gives the gain, then for
 every code VTH falls slowly from far above OUT until HIT rises, which is the edge a rising pulse
-meets, and the trim routine picks the code whose threshold lies nearest 200 e-. A second run at
-the chosen code measures the static threshold again, runs the charge sequence of the hits bench
-and steps the charge in 5 e- steps for the pulse threshold. Both runs use the same header and
-seed, so they draw the same mismatch; the second run fails unless its static threshold agrees
-with the search within a tenth of a step.
+meets, and the trim routine picks the code whose threshold lies nearest 200 e-. A check run at
+that code measures the static threshold again, runs the charge sequence of the hits bench and
+steps the charge in 5 e- steps for the pulse threshold. The code is then picked again with the
+pulse threshold's offset from the static one, and checked again if it changed. Every run uses
+the same header and seed, so they draw the same mismatch; a check run fails unless its static
+threshold agrees with the search within a tenth of a step.
 """
 
 import os
@@ -31,7 +32,7 @@ SPAN = 0.045
 CHARGE_E = 1000
 TARGET_E = 200.0
 SAME_SAMPLE_STEPS = 0.1
-OPTRAN = "optran 0 0 0 1u 500u 0"
+OPTRAN = "optran 0 0 0 1u 600u 0"
 
 # search timing in s; the VTH ramp of 2 mV/us lags the trip by the rising delay times the slope,
 # about 0.2 mV (3 e-), the same for every code
@@ -48,7 +49,7 @@ GRID_START = SEQUENCE_START + LENGTH + 2e-6
 GRID_PERIOD = 4e-6
 GRID_STEP_E = 5
 GRID_BELOW_E = 40
-GRID_ABOVE_E = 70
+GRID_ABOVE_E = 120
 
 
 def pwl(points):
@@ -181,11 +182,21 @@ def main():
         nominal = settings["vbl"] + settings["vth_offset"]
         gain, trips = search(folder, header, netlist, vdd, nominal)
         thresholds = {code: threshold_e(nominal, trip, gain) for code, trip in trips.items()}
-        code, trimmed, _residual = pick_code(thresholds, TARGET_E)
         step_e = (thresholds[7] - thresholds[0]) / 7
 
-        trip, errors, pulse_e = trimmed_check(folder, header, netlist, vdd, nominal, code,
-                                              grid(thresholds[code]))
+        # The pulse threshold sits a little above the static one. The first check run measures
+        # that offset at the code nearest by static threshold, and the code nearest 200 e- by
+        # pulse threshold is checked again if it differs.
+        code, _static, _residual = pick_code(thresholds, TARGET_E)
+        trip, errors, pulse_e = trimmed_check(folder, header, netlist, vdd, nominal, code, grid(thresholds[code]))
+        offset = pulse_e - thresholds[code]
+        centred, _estimate, _residual = pick_code({each: value + offset for each, value in thresholds.items()},
+                                                   TARGET_E)
+        if centred != code:
+            code = centred
+            trip, errors, pulse_e = trimmed_check(folder, header, netlist, vdd, nominal, code,
+                                                  grid(thresholds[code]))
+        trimmed = thresholds[code]
         agreement = abs(trip - trips[code]) / (step_e * gain)
         if agreement > SAME_SAMPLE_STEPS:
             raise MeasurementError(f"the check run trips {agreement:.2f} steps away from the search at "
@@ -200,6 +211,7 @@ def main():
     print(f"thr_untrimmed_e = {np.mean([thresholds[3], thresholds[4]]):.2f}")
     print(f"thr_trimmed_e = {trimmed:.2f}")
     print(f"code = {code}")
+    print(f"pulse_offset_e = {offset:.2f}")
     print(f"check_agreement_steps = {agreement:.4f}")
     print(f"errors_trimmed = {errors}")
     print(f"pulse_trimmed_e = {pulse_e:.2f}")

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the typical-corner runs of `signoff run signoff/loipix.toml` (schematic).
+"""Datasheet plots from the typical-corner runs of `signoff run signoff/loipix.toml` (extracted
+pixel), and a picture of the drawn pixel from build/gds.
 
 Writes doc/plots/*.png. Run `make plots` after a sign-off run; the PNG files are committed.
 """
@@ -21,7 +22,13 @@ from loipix.waveform import read_columns  # noqa: E402
 
 RUNS = ROOT / "build/signoff/loipix/spec"
 OUT = ROOT / "doc/plots"
-SOURCE = "schematic, typical corner, signoff run signoff/loipix.toml"
+SOURCE = "extracted pixel, typical corner, signoff run signoff/loipix.toml"
+LAYOUT = ROOT / "build/gds/loipix_pixel.gds"
+
+# layer, datatype, colour, label
+LAYOUT_LAYERS = [(31, 0, "#d9c9a0", "NWell"), (1, 0, "#4caf50", "Activ"), (5, 0, "#d32f2f", "GatPoly"),
+                 (8, 0, "#1e88e5", "Metal1"), (10, 0, "#8e24aa", "Metal2"), (30, 0, "#00897b", "Metal3"),
+                 (50, 0, "#f4511e", "Metal4"), (67, 0, "#6d4c41", "Metal5"), (36, 0, "#fdd835", "MIM")]
 
 
 def figure_lines(path):
@@ -106,9 +113,37 @@ def trim():
     save(figure, "trim.png")
 
 
+def layout():
+    import gdstk
+    from matplotlib.patches import Patch, Polygon
+
+    if not LAYOUT.exists():
+        raise SystemExit(f"plots: {LAYOUT} is missing; run `make layout` first")
+    top = {cell.name: cell for cell in gdstk.read_gds(str(LAYOUT)).cells}["loipix_pixel"]
+    polygons = top.get_polygons()
+    figure, axis = plt.subplots(figsize=(7, 5))
+    for layer, datatype, colour, _label in LAYOUT_LAYERS:
+        for polygon in polygons:
+            if polygon.layer == layer and polygon.datatype == datatype:
+                axis.add_patch(Polygon(polygon.points, closed=True, facecolor=colour, edgecolor="none",
+                                       alpha=0.45))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    axis.set_xlim(x0, x1)
+    axis.set_ylim(y0, y1)
+    axis.set_aspect("equal")
+    axis.set_xlabel("x (um)")
+    axis.set_ylabel("y (um)")
+    axis.set_title(f"loipix_pixel, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    axis.legend(handles=[Patch(color=colour, alpha=0.6, label=label) for _, _, colour, label in LAYOUT_LAYERS],
+                loc="upper left", bbox_to_anchor=(1.01, 1), fontsize=7)
+    figure.text(0.01, 0.005, "drawn pixel, build/gds/loipix_pixel.gds from make layout", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "layout.png", dpi=90)
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    for plot in (pulses, tot, noise, trim):
+    for plot in (pulses, tot, noise, trim, layout):
         plot()
         print(f"plots: {plot.__name__} written")
 
