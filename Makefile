@@ -46,7 +46,12 @@ check:
 plots:
 	$(PYTHON) scripts/plots.py
 
+# after `make signoff`: the same benches on the schematics, then the README table of both runs.
+# signoff sim exits non-zero when a row is missed on the schematic (VTH is set for the extracted
+# gain), which the table shows, so its exit status does not stop the table.
+SCHEMATIC_BENCHES := hits pulse noise loop baseline tot power startup threshold discharge replica_loop
 results:
+	-signoff sim signoff/loipix.toml $(SCHEMATIC_BENCHES) --schematic --samples 0 --out build/signoff/loipix_schematic
 	$(PYTHON) scripts/results_table.py
 
 # outside CI: pulse and tot at typical with ten times tighter tolerances

@@ -35,8 +35,29 @@ def main():
 
     # five largest contributors, from the per-device densities
     names, values = read_raw(folder / "noise_devices.raw")
-    for name, share in budget(names, values, 1e3, 100e6)[:5]:
+    largest = budget(names, values, 1e3, 100e6)[:5]
+    for name, share in largest:
         print(f"share_{device_label(name)}_pct = {share * 100:.2f}")
+
+    # an extracted netlist names its devices by number, so say where each one sits
+    netlist = folder / "cells.spice"
+    if netlist.exists():
+        terminals = device_terminals(netlist.read_text())
+        for name, _share in largest:
+            label = device_label(name)
+            if label.lower() in terminals:
+                print(f"{label} sits between {', '.join(terminals[label.lower()])}")
+
+
+def device_terminals(text):
+    """Instance name (lower case) -> its nets, for the instances of an extracted netlist."""
+    terminals = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            nets = [word for word in words[1:] if "=" not in word][:-1]
+            terminals[words[0].lower()] = nets
+    return terminals
 
 
 def device_label(name):

@@ -4,7 +4,7 @@ The search is one transient from the operating point: a 1000 e- pulse gives the 
 every code VTH falls slowly from far above OUT until HIT rises, which is the edge a rising pulse
 meets, and the trim routine picks the code whose threshold lies nearest 200 e-. A check run at
 that code measures the static threshold again, runs the charge sequence of the hits bench and
-steps the charge in 5 e- steps for the pulse threshold. The code is then picked again with the
+steps the charge in 10 e- steps for the pulse threshold. The code is then picked again with the
 pulse threshold's offset from the static one, and checked again if it changed. Every run uses
 the same header and seed, so they draw the same mismatch; a check run fails unless its static
 threshold agrees with the search within a tenth of a step.
@@ -34,22 +34,22 @@ TARGET_E = 200.0
 SAME_SAMPLE_STEPS = 0.1
 OPTRAN = "optran 0 0 0 1u 600u 0"
 
-# search timing in s; the VTH ramp of 2 mV/us lags the trip by the rising delay times the slope,
-# about 0.2 mV (3 e-), the same for every code
+# search timing in s; the VTH ramp of 3.6 mV/us lags the trip by the rising delay times the
+# slope, about 0.5 mV (9 e-), the same for every code and taken out by the pulse offset below
 PULSE = 5e-6
 FIRST_CODE = 12e-6
-SLOT = 50e-6
+SLOT = 30e-6
 HOLD = 3e-6
-RAMP = 45e-6
+RAMP = 25e-6
 EDGE = 1e-9
 
 # check timing: static ramp, hits sequence, then the charge grid
 SEQUENCE_START = SLOT
 GRID_START = SEQUENCE_START + LENGTH + 2e-6
 GRID_PERIOD = 4e-6
-GRID_STEP_E = 5
-GRID_BELOW_E = 40
-GRID_ABOVE_E = 120
+GRID_STEP_E = 10
+GRID_BELOW_E = 30
+GRID_ABOVE_E = 110
 
 
 def pwl(points):

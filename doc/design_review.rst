@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before any circuit work, from the specification and the plan alone.
 Concrete cases were worked through it by hand and with small Python models. Findings R1 to
 R10 come from that review. C1 to C3 come from a second reading of the plan and the
-specification, also without simulation. The table gives the failing case, its severity,
-the fix and the bench or test that covers it. Figures are from the schematic; the run is
-named with each one.
+specification, also without simulation. F1 to F7 come from the review of the first
+transistor-level pixel, its sign-off run and a DC check of the level-shifted replica; they
+are listed in a second table below. Each table gives the failing case, its severity, the fix
+and the bench or test that covers it. Figures in the first table are from the schematic of
+the first pixel; figures in the second name their run and netlist.
 
 .. list-table::
    :header-rows: 1
@@ -114,3 +116,76 @@ named with each one.
        stays at VBL + 14 mV, where the pulse threshold at the trimmed code is 213 e-.
      - `hits` runs codes 3 and 4 at every corner: no error at typical and slow_cold; one
        miss at fast_hot, code 4 (pending `loipix:spec:function`).
+
+Review of the first pixel
+-------------------------
+
+The figures below are from `signoff run signoff/loipix.toml` on the extracted pixel top
+(typical, slow_cold, fast_hot) unless a row names the block schematic or another run. The
+loop, discharge and replica loop benches keep the block schematics by design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The diode replica leaves saturation wherever a unit's VGS at 100 pA is small, and Mf
+       carried 310 pA at ff and 70 C, so 300 e- was missed at fast_hot.
+     - serious
+     - Level-shifted replica, VGF = D - (VGS_M1 - VGS_M2), with a single-unit follower (a
+       ten-unit stack leaked 370 pA of gate current into D) and the density ratio in M2.
+       IB_FB is pulled out of a PMOS diode, which stays saturated at ff and 70 C.
+     - `discharge` and own row `discharge_current`: 97.8, 96.1 and 99.5 pA (block
+       schematic); 97.8, 96.1 and 99.4 pA on the extracted block (`signoff/loipix_fb.toml`).
+       `function` at every corner: 0 errors at every corner on the extracted pixel. `make crossings`: every crossing met
+       (`doc/crossings.rst`).
+   * - F2
+     - VTH = VBL + 14 mV put the middle codes at 213 and 278 e-, so 300 e- cleared code 4 by
+       22 e-.
+     - serious
+     - VTH set once, now VBL + 10.0 mV, for the extracted gain. The hysteresis was halved so
+       that HIT still releases at fast_hot, where leakage lifts the baseline by 3.8 mV.
+     - `threshold`: own rows `threshold_middle` (0.07 steps at typical) and
+       `threshold_margin_300e` (57, 37 and 143 e-).
+   * - F3
+     - Mf's kT/Cf sets more than half of the ENC, and the drawn IN net adds capacitance.
+     - serious
+     - The noise bench prints the five largest contributors from the per-device densities.
+       The IN wiring is kept at 1 to 1.5 um from its shields (about 1.6 fF from the top's
+       wiring). The extra folding current (IB_CAS 25 nA) did not cost ENC.
+     - `noise` on the extracted pixel: 33.9, 32.8 and 36.1 e- rms, Mf about half of the output noise
+       power. The stretch goal stays open (pending `stretch_enc`).
+   * - F4
+     - The trimmed pixel was never run at its chosen code.
+     - serious
+     - The trim bench runs the same sample again (same header and seed) at its code: the
+       static threshold must agree within a tenth of a step, then the charge sequence of the
+       hits bench and a 10 e- grid for the pulse threshold. The code is picked again by pulse
+       threshold.
+     - Own rows `function_trimmed` (1 error in 30 samples, from the one sample outside the trim range; pending) and `trimmed_threshold_centre`
+       (200.7 e- mean) over 30 samples at typical.
+   * - F5
+     - A plain follower has no headroom window, and a series-stack Mf diffuses too slowly.
+     - serious
+     - Neither is used; Mf is one 0.15/10 um unit.
+     - `discharge` at the crossings; `tot_linearity` 4.0 % FS.
+   * - F6
+     - The replica loop has a high-impedance node D and needs its own stability and start-up
+       check.
+     - minor
+     - 300 fF MIM on D as the dominant pole; every operating point is the end of a 600 us
+       transient, longer than the loop's start-up.
+     - `replica_loop` and own row `replica_loop_margin`: 80.8, 81.0 and 87.4 degrees (block
+       schematic). `startup` from the supply ramp: 216, 259 and 164 us.
+   * - F7
+     - Bench settings typed in four files, gm/ID tables at 1 um only, a bisection that
+       returned its bound.
+     - minor
+     - `benches/settings.spice` read by every deck and by the trim bench; tables also at the
+       0.15 um finger; the bisection runs from 0 to 400 e- and fails if a bound never moves.
+     - `tests/test_settings.py`; `make sizes`; `threshold`.

@@ -134,3 +134,51 @@ Narrow sg13_lv devices carry much more current per micron than wide ones, so a 1
 single-finger folding sink carried 84 nA where ten 0.15 um fingers carry 200 nA. Every CSA
 mirror is now built from 0.15 um fingers of the same length as its reference. The tail mirror
 also needed a cascode to remove a 6 to 9 % error from its drain voltage.
+
+Folding sinks out of saturation at fast_hot
+-------------------------------------------
+
+The NMOS cascode bias came from a stack of long 0.15/10 um diodes, which does not follow the
+short 0.5/0.3 um cascodes over process and temperature, so the sink VDS ran from 0.29 V at
+slow_cold to 0.13 V at fast_hot, below the sinks' VDSAT of 0.155 V there. The amplifier's
+open-loop gain fell to 50.9 dB at fast_hot on the extracted block (`csa`, own row at least
+54 dB), and with VBL at 0.30 V the cascode Xcasn2 left saturation at typical and slow_cold.
+VCN now comes from a copy of the cascode on a stack of twelve sink fingers in triode with
+their gates on VCN, and the sinks are 4 um long for a lower VDSAT. The gain is 59.4 to
+61.3 dB on the extracted block, and both devices stay saturated at every corner and crossing
+with VBL from 0.30 to 0.50 V.
+
+Folded cascode starved in a mismatch sample
+-------------------------------------------
+
+One of the 30 trim samples on the extracted pixel came up with OUT at 0.73 V and HIT high.
+Its folding sinks drew 172 nA each against a tail of about 330 nA, so the two 50 nA branches
+had almost nothing left, the cascodes turned off and the output floated. The tail is copied
+30:1 from one 0.15/2 um unit and the sinks 10:1 from one 0.15/4 um diode, so their ratio
+spreads by several tens of percent between samples. IB_CAS is now 25 nA, which gives
+branches of 100 nA; the same sample then settles with OUT at 403 mV. The cost is 60 nA of
+supply current (1.05 uW at typical, extracted).
+
+Pulse threshold above the static one on the drawn pixel
+-------------------------------------------------------
+
+On the extracted pixel the discriminator is slower (138 ns rising delay at 300 e- against
+81 ns on the schematic), so the pulse threshold lies 15 to 25 e- above the static threshold
+that the trim search measures, and trimming to the static threshold left the mean pulse
+threshold about 20 e- high. One sample also fired above the 5 e- grid of the check run,
+which reached only 70 e- over the static threshold. The trim bench now measures the offset
+in its check run, picks the code again by pulse threshold, and steps the grid to 110 e- over
+the static threshold. To keep the 30 samples inside the CI time, the grid now steps by 10 e-
+and the search ramps VTH at 3.6 mV/us, whose constant lag the pulse offset takes out.
+
+Trimmed sample outside the trim range
+-------------------------------------
+
+In `signoff run signoff/loipix.toml` on the extracted pixel, the untrimmed threshold spread is
+122 e- rms over the 30 samples, against about 80 e- on the first schematic. The extracted
+gain is 12 % lower (IN to OUT wiring adds to Cf) and the shorter folding sinks raise the
+amplifier's offset. The trim range is seven steps of about 70 e-, so one sample, 310 e- above
+the nominal threshold, keeps a pulse threshold of 308 e- at code 0 and misses 300 e-. Picking
+the code by pulse threshold does not help that sample. A larger step would cover it, but it
+would also lift code 4 at slow_cold past the 270 e- that the 300 e- margin allows. The row
+`function_trimmed` stays open with one error in 30 samples.

@@ -103,7 +103,8 @@ def trim():
         before.append(values["thr_untrimmed_e"])
         after.append(values["thr_trimmed_e"])
     figure, axis = plt.subplots(figsize=(7, 3.5))
-    bins = np.arange(0, 420, 20)
+    every = before + after
+    bins = np.arange(20 * np.floor(min(every) / 20), 20 * np.ceil(max(every) / 20) + 20, 20)
     axis.hist(before, bins=bins, alpha=0.6, label=f"before trim, {np.std(before, ddof=1):.0f} e- rms")
     axis.hist(after, bins=bins, alpha=0.6, label=f"after trim, {np.std(after, ddof=1):.0f} e- rms")
     axis.set_xlabel("threshold (e-)")

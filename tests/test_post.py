@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from rawfile import write_raw
 
 from loipix.linearity import discharge_tot
 
@@ -39,18 +40,21 @@ def flat_noise(folder):
     freq = np.logspace(3, 8, 51)
     write_spectrum(folder, freq, np.full_like(freq, 1e-7))
     (folder / "gain.txt").write_text("7.0e-05\n")
+    write_raw(folder / "noise_devices.raw", ["frequency", "onoise_spectrum", "onoise_n.xpixel.xmf.nsg13_lv_nmos"],
+              [[f, 1e-7, 1e-7] for f in freq])
 
 
 def test_noise_post_known_answer(tmp_path):
     flat_noise(tmp_path)
     rms = 1e-7 * np.sqrt(100e6 - 1e3)
     values = figures(run("noise_post.py", tmp_path))
-    assert set(values) == {"enc_e", "onoise_uv"}
+    assert set(values) == {"enc_e", "onoise_uv", "share_xmf_pct"}
+    assert values["share_xmf_pct"] == pytest.approx(100, rel=1e-6)
     assert values["onoise_uv"] == pytest.approx(rms * 1e6, rel=1e-3)
     assert values["enc_e"] == pytest.approx(rms / 70e-6, rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["noise_spectrum.txt", "gain.txt"])
+@pytest.mark.parametrize("name", ["noise_spectrum.txt", "gain.txt", "noise_devices.raw"])
 def test_noise_post_missing_file_fails(tmp_path, name):
     flat_noise(tmp_path)
     (tmp_path / name).unlink()
