@@ -6,7 +6,7 @@ from loipix.tables import Devices, Table
 
 TAIL = 300e-9
 PAIR = TAIL / 2
-BRANCH = 50e-9
+BRANCH = 100e-9
 SINK = PAIR + BRANCH
 UNIT = 10e-9
 FINGER_UM = 0.15
@@ -34,7 +34,7 @@ def main():
     fixed("Xbias_tail_p", pmos_finger, UNIT, FINGER_UM, 2.0, "tail unit")
     fixed("Xbias_csa", nmos_finger, 3 * UNIT, 3 * FINGER_UM, 10.0, "IB_CSA diode")
     fixed("Xsink1, Xsink2", nmos_finger, SINK, 10 * FINGER_UM, 4.0, "ten IB_CAS fingers, short for VDSAT")
-    fixed("Xbias_cas", nmos_finger, 2 * UNIT, FINGER_UM, 4.0, "IB_CAS diode")
+    fixed("Xbias_cas", nmos_finger, SINK / 10, FINGER_UM, 4.0, "IB_CAS diode")
 
     # cascodes and load mirror
     fixed("Xcasn1, Xcasn2", nmos, BRANCH, 0.5, 0.3, "folding pole")
@@ -50,7 +50,7 @@ def main():
     ugf = beta * gm / (2 * math.pi * (C_LOAD + C_FEEDBACK * (1 - beta)))
     print(f"\ngm {gm * 1e6:.2f} uS, Ctot {c_in * 1e15:.1f} fF, feedback factor {beta:.2f}")
     print(f"loop UGF {ugf / 1e6:.2f} MHz, closed-loop time constant {1e9 / (2 * math.pi * ugf):.0f} ns")
-    print(f"supply about {(3 * UNIT + 2 * UNIT + UNIT + 2 * UNIT + TAIL + 2 * BRANCH) * 1e9:.0f} nA")
+    print(f"supply about {(3 * UNIT + SINK / 10 + UNIT + SINK / 10 + TAIL + 2 * BRANCH) * 1e9:.0f} nA")
     return 0
 
 

@@ -17,20 +17,20 @@ Xin F2 IN TAIL TAIL sg13_lv_pmos w=1u l=1u ng=1 $ 150 nA at gm/ID 22, 1 um2 for 
 Xref F1 VBL TAIL TAIL sg13_lv_pmos w=1u l=1u ng=1 $ same as Xin
 
 * folding sinks, 1:10 from IB_CAS
-Xbias_cas IB_CAS IB_CAS VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 $ one finger, 20 nA
-Xsink1 F1 IB_CAS VSS VSS sg13_lv_nmos w=1.5u l=4u ng=10 $ ten fingers, 200 nA at gm/ID 21, short for a VDSAT of 0.11 to 0.14 V
+Xbias_cas IB_CAS IB_CAS VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 $ one finger, 25 nA
+Xsink1 F1 IB_CAS VSS VSS sg13_lv_nmos w=1.5u l=4u ng=10 $ ten fingers, 250 nA, short for a VDSAT of 0.11 to 0.14 V
 Xsink2 F2 IB_CAS VSS VSS sg13_lv_nmos w=1.5u l=4u ng=10 $ same as Xsink1
 
-* cascodes and load mirror, 50 nA a branch
+* cascodes and load mirror, 100 nA a branch, so a mismatch sample cannot starve them
 Xcasn1 LEFT VCN F1 VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 $ weak inversion, small for the folding pole
 Xcasn2 OUT VCN F2 VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 $ same as Xcasn1
 Xcasp1 LEFT VCP P1 VDD sg13_lv_pmos w=1u l=0.3u ng=1 $ weak inversion, low VSG for the output swing
 Xcasp2 OUT VCP P2 VDD sg13_lv_pmos w=1u l=0.3u ng=1 $ same as Xcasp1
-Xload1 P1 LEFT VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 $ gm/ID 16, low noise into OUT
+Xload1 P1 LEFT VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 $ gm/ID 12 at 100 nA, low noise into OUT
 Xload2 P2 LEFT VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 $ same as Xload1
 
 * PMOS cascode bias
-Xvcp_sink_a VCP IB_CAS VCP_1 VSS sg13_lv_nmos w=0.15u l=4u ng=1 $ two fingers in series draw 10 nA
+Xvcp_sink_a VCP IB_CAS VCP_1 VSS sg13_lv_nmos w=0.15u l=4u ng=1 $ two fingers in series draw 12.5 nA
 Xvcp_sink_b VCP_1 IB_CAS VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 $ lower finger of the pair
 Xvcp_a VCP VCP VCP_4 VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ dense diode pair, VSG of a cascode plus 0.16 V across the load
 Xvcp_b VCP_4 VCP VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ upper finger of the pair
@@ -39,7 +39,7 @@ Xvcp_b VCP_4 VCP VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ upper finger of the p
 * A replica of the cascode sits on a stack of sink fingers whose gates are on VCN. The stack
 * runs in triode and sets the sink VDS to 0.13 to 0.16 V over the corners, which keeps both
 * the sinks and Xcasn2 saturated with OUT anywhere from 0.30 to 0.50 V.
-Xvcn_source VCN VCP VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ one finger of the VCP pair, 20 nA
+Xvcn_source VCN VCP VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ one finger of the VCP pair, 25 nA
 Xvcn_cas VCN VCN VCN_S VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 $ same device as Xcasn1, so its VGS follows the cascodes
 Xvcn_1 VCN_S VCN VCN_1 VSS sg13_lv_nmos w=0.15u l=4u ng=1 $ top of twelve sink fingers in series, 0.15/48 in all
 Xvcn_2 VCN_1 VCN VCN_2 VSS sg13_lv_nmos w=0.15u l=4u ng=1 $ second finger of the stack
@@ -56,7 +56,7 @@ Xvcn_12 VCN_11 VCN VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 $ bottom finger of the
 .ends
 
 .subckt loipix_csa_caps IN OUT VSS
-Xcf IN OUT cap_cmim w=1.14u l=1.14u $ Cf 2.13 fF, smallest side for the highest gain
+Xcf IN OUT cap_cmim w=1.14u l=1.14u $ Cf 2.13 fF, smallest side for the highest gain; drawn 1.145 um wide for the MIM area rule
 Xcl OUT VSS cap_cmim w=6u l=6u $ CL 55 fF, dominant pole, sets bandwidth and series noise
 .ends
 
