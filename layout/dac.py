@@ -76,13 +76,8 @@ def inverter(cell, nmos_size, pmos_size, x, y_n, y_p):
 
 def draw():
     cell = gdstk.Cell("loipix_dac")
-    devices = kit.netlist_devices(SCHEMATIC, "loipix_dac")
-
-    def size(name):
-        return devices[name][2]
-
-    def nets(name):
-        return devices[name][1]
+    schematic = kit.Schematic(SCHEMATIC, "loipix_dac")
+    devices, size, nets = schematic.devices, schematic.size, schematic.nets
 
     unit = size("Xmu0")
     for name in ROWS:

@@ -54,13 +54,8 @@ def stub(cell, mos, index, x):
 
 def draw():
     cell = gdstk.Cell("loipix_fb")
-    devices = kit.netlist_devices(SCHEMATIC, "loipix_fb_core")
-
-    def size(name):
-        return devices[name][2]
-
-    def nets(name):
-        return devices[name][1]
+    schematic = kit.Schematic(SCHEMATIC, "loipix_fb_core")
+    devices, size, nets = schematic.devices, schematic.size, schematic.nets
 
     def place(kind, sizes, x, y, gate_at=None):
         return Mos(cell, kind, sizes["w"], sizes["l"], sizes["ng"], snap(x), snap(y), gate_at=gate_at)

@@ -356,3 +356,16 @@ def netlist_devices(path, subckt):
     if not devices:
         raise ValueError(f"{path} has no devices in subcircuit {subckt}")
     return devices
+
+
+class Schematic:
+    """The devices of one subcircuit of a schematic, by instance name."""
+
+    def __init__(self, path, subckt):
+        self.devices = netlist_devices(path, subckt)
+
+    def size(self, name):
+        return self.devices[name][2]
+
+    def nets(self, name):
+        return self.devices[name][1]
