@@ -97,8 +97,9 @@ the first pixel; figures in the second name their run and netlist.
      - The hits bench counts a second HIT pulse for one charge as an error. The schematic
        carries an estimated 2 aF from HIT to IN. Gain, enc, arrival_time and function will
        run on the extracted pixel top at every corner.
-     - `hits` (double hits counted). The extracted pixel is not drawn yet (pending
-       `layout_loipix_pixel`).
+     - `hits` (double hits counted) on the extracted pixel top: 0 errors at every corner.
+       Magic extracts no coupling from HIT or the trim lines to IN. The schematic's estimate
+       was removed when the top was drawn.
    * - C2
      - An upward DC sweep measures the release point of the hysteresis, so every trimmed
        pixel sits one hysteresis width (57 e-) high and a sigma row cannot see it.
@@ -106,16 +107,17 @@ the first pixel; figures in the second name their run and netlist.
      - The search lowers VTH from far above OUT and takes the rising HIT edge. Own rows hold
        the pulse threshold of the nominal pixel at its trimmed code within half a step of
        200 e-, and the pulse threshold within one step of the static one.
-     - `trim` and `threshold` at typical: rows `pulse_threshold_centre` (0.20 steps) and
-       `pulse_static_agreement` (0.24 steps).
+     - `threshold` at typical: row `pulse_static_agreement` (0.26 steps, extracted). The
+       check on the nominal pixel was replaced by `trimmed_threshold_centre` over the 30
+       trimmed samples (F4).
    * - C3
      - At the highest-threshold code the nominal threshold is 403 e-, so 300 e- cannot be
        detected there, and the middle codes differ by a step.
      - serious
      - The smallest-charge requirement is 300 e- at both middle codes, at every corner. VTH
        stays at VBL + 14 mV, where the pulse threshold at the trimmed code is 213 e-.
-     - `hits` runs codes 3 and 4 at every corner: no error at typical and slow_cold; one
-       miss at fast_hot, code 4 (pending `loipix:spec:function`).
+     - `hits` runs codes 3 and 4 at every corner: no error at any corner on the extracted
+       pixel, with VTH reset by F2.
 
 Review of the first pixel
 -------------------------

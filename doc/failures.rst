@@ -85,10 +85,9 @@ samples, and at some corners with 10 pA of leakage (gmin and source stepping, th
 transient fallback, all failed). Some samples converged to a false solution with OUT at the
 supply. The same circuits start cleanly from a supply ramp in transient. A nodeset, rshunt
 and higher itl1 and gminsteps each mended some cases and broke others. Every operating point
-is now the end of a 300 us transient (`optran 0 0 0 1u 300u 0` in the simulator start-up),
-the trim search is one transient (supply ramp, a 1000 e- pulse for the gain, then a slow
-downward VTH ramp for each code), and the baseline bench settles each temperature and leakage
-from a supply ramp. signoff notes each bench whose operating point came from the transient.
+is now the end of a transient (`optran` in the simulator start-up, 600 us, since the replica
+loop needs up to about 260 us to start), and the trim search and the baseline bench start from
+such operating points. signoff notes each bench whose operating point came from the transient.
 
 Leakage of the held copy in the sensor model
 --------------------------------------------
