@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sizes layout signoff test check pending plots results tolerance crossings clean
+.PHONY: all setup tables sizes layout signoff test check pending plots results tolerance crossings matrix datasheet clean
 
 all: tables layout
 
@@ -42,17 +42,22 @@ pending:
 check:
 	@bash scripts/check.sh
 
-# after `make signoff`: datasheet plots and the README results table (both committed)
+# after `make signoff`: datasheet plots (committed)
 plots:
 	$(PYTHON) scripts/plots.py
 
-# after `make signoff`: the same benches on the schematics, then the README table of both runs.
-# signoff sim exits non-zero when a row is missed on the schematic (VTH is set for the extracted
-# gain), which the table shows, so its exit status does not stop the table.
-SCHEMATIC_BENCHES := hits pulse noise loop baseline tot power startup threshold discharge replica_loop
+# after `make signoff`: the same benches on the schematics. signoff sim exits non-zero when a row
+# is missed on the schematic (VTH is set for the extracted gain), which the tables show, so its
+# exit status does not stop the make.
+SCHEMATIC_BENCHES := hits pulse noise loop baseline tot power startup threshold discharge replica_loop model
 results:
 	-signoff sim signoff/loipix.toml $(SCHEMATIC_BENCHES) --schematic --samples 0 --out build/signoff/loipix_schematic
+
+# after `make signoff`, `make results` and `make matrix`: the README results table and the
+# generated tables of doc/datasheet.rst (both committed)
+datasheet:
 	$(PYTHON) scripts/results_table.py
+	$(PYTHON) scripts/datasheet.py
 
 # outside CI: pulse and tot at typical with ten times tighter tolerances
 tolerance: tables
@@ -61,6 +66,11 @@ tolerance: tables
 # outside CI: each block's shortest bench at the crossings, into doc/crossings.rst
 crossings: tables
 	$(PYTHON) scripts/crossings.py
+
+# outside CI: 1000 pixels drawn from the trim samples of a run folder (RUN, default
+# build/signoff/loipix), into build/matrix/summary.json and doc/plots/matrix_*.png
+matrix:
+	$(PYTHON) scripts/matrix.py $(RUN)
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ Xcharge IN loipix_charge charge_e=1000 start=5u
 
 .control
 save v(hit) v(xpixel.out) v(in)
-tran 2n 10u
+tran 2n 15u
 wrdata pulse_wave.txt v(hit) v(xpixel.out)
 meas tran in_lowest min v(in) from=5u to=6u
 meas tran in_rest find v(in) at=4.9u

@@ -10,8 +10,6 @@ the same header and seed, so they draw the same mismatch; a check run fails unle
 threshold agrees with the search within a tenth of a step.
 """
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -20,11 +18,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from loipix.command import environment, pixel_deck, simulate  # noqa: E402
 from loipix.errors import MeasurementError  # noqa: E402
 from loipix.hits import LENGTH, charge_times, sequence_errors  # noqa: E402
 from loipix.post import run_folder  # noqa: E402
 from loipix.settings import read as read_settings  # noqa: E402
-from loipix.spice import KIT, SimulationError, check  # noqa: E402
+from loipix.spice import SimulationError  # noqa: E402
 from loipix.trim import CODES, find_trip, pick_code, pulse_threshold, threshold_e  # noqa: E402
 from loipix.waveform import count_hits, read_columns  # noqa: E402
 
@@ -32,7 +31,6 @@ SPAN = 0.045
 CHARGE_E = 1000
 TARGET_E = 200.0
 SAME_SAMPLE_STEPS = 0.1
-OPTRAN = "optran 0 0 0 1u 600u 0"
 
 # search timing in s; the VTH ramp of 3.6 mV/us lags the trip by the rising delay times the
 # slope, about 0.5 mV (9 e-), the same for every code and taken out by the pulse offset below
@@ -99,35 +97,8 @@ def charge_source(charges):
     return f"Isequence IN 0 PWL({pwl(points)})"
 
 
-def top_include(netlist):
-    """The pixel top's schematic, unless the netlist already holds the drawn pixel."""
-    text = Path(netlist).read_text().lower()
-    return "" if ".subckt loipix_pixel " in text else f".include {ROOT}/spice/loipix_pixel.spice"
-
-
 def deck(header, netlist, title, body, control):
-    return f"""loipix trim {title}
-.include {header}
-.include {netlist}
-{top_include(netlist)}
-.include {ROOT}/benches/sensor.spice
-.include {ROOT}/benches/pixel_bench.spice
-.include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param code=0
-{body}
-.control
-{OPTRAN}
-{control}
-.endc
-.end
-"""
-
-
-def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    check(result.stdout + result.stderr, result.returncode, folder / f"{name}.sp")
+    return pixel_deck(header, netlist, f"trim {title}", f".param code=0\n{body}", control)
 
 
 def search(folder, header, netlist, vdd, nominal):
@@ -171,10 +142,9 @@ wrdata check_wave.txt v(vth) v(hit)"""
 
 def main():
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"trim: {missing} is not set")
+        header, netlist, vdd = environment()
+    except MeasurementError as error:
+        sys.exit(f"trim: {error}")
     folder = run_folder()
 
     try:

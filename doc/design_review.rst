@@ -153,7 +153,7 @@ loop, discharge and replica loop benches keep the block schematics by design.
      - VTH set once, now VBL + 10.0 mV, for the extracted gain. The hysteresis was halved so
        that HIT still releases at fast_hot, where leakage lifts the baseline by 3.8 mV.
      - `threshold`: own rows `threshold_middle` (0.07 steps at typical) and
-       `threshold_margin_300e` (57, 37 and 143 e-).
+       `threshold_margin_300e` (52, 34 and 140 e- with IB_DAC at 3.5 nA).
    * - F3
      - Mf's kT/Cf sets more than half of the ENC, and the drawn IN net adds capacitance.
      - serious
@@ -169,8 +169,9 @@ loop, discharge and replica loop benches keep the block schematics by design.
        static threshold must agree within a tenth of a step, then the charge sequence of the
        hits bench and a 10 e- grid for the pulse threshold. The code is picked again by pulse
        threshold.
-     - Own rows `function_trimmed` (1 error in 30 samples, from the one sample outside the trim range; pending) and `trimmed_threshold_centre`
-       (200.7 e- mean) over 30 samples at typical.
+     - Own rows `function_trimmed` (0 errors in 30 samples once IB_DAC is 3.5 nA, see
+       `doc/failures.rst`) and `trimmed_threshold_centre`
+       (196 e- mean) over 30 samples at typical.
    * - F5
      - A plain follower has no headroom window, and a series-stack Mf diffuses too slowly.
      - serious
@@ -191,3 +192,65 @@ loop, discharge and replica loop benches keep the block schematics by design.
      - `benches/settings.spice` read by every deck and by the trim bench; tables also at the
        0.15 um finger; the bisection runs from 0 to 400 e- and fails if a bound never moves.
      - `tests/test_settings.py`; `make sizes`; `threshold`.
+
+Review of the pixel model
+-------------------------
+
+M1 to M6 come from the review of the pixel model, its bench, the matrix, the planted model
+fault and the trimmed samples. Figures are from `signoff sim signoff/loipix.toml model` at the corner named, on the
+extracted pixel with the feedback block's schematic for Isat, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Cf taken from the transimpedance at 1 MHz reads 2.38 fF at typical, 5 % under the
+       2.50 fF that the pixel discharges, because the loop gain has fallen there. The model's
+       ToT at 1500 e- was 5.2 % short.
+     - serious
+     - Cf is read at 20 kHz, where the sweep is flat from 10 to 60 kHz.
+     - `model_tot` at every corner: 1.4, 2.1 and 2.0 % (`signoff run signoff/loipix.toml`).
+   * - M2
+     - A loss law fitted to one 1000 e- pulse puts too much loss into small pulses. The
+       model's pulse threshold sat 54 e- above its static threshold, against 10 +- 7 e- in the
+       transistor samples, and its 3000 e- peak read 10 % high.
+     - serious
+     - A 200 e- pulse fixes the small-signal share, and the law passes through both pulses.
+     - `tests/test_model.py` (both pulses, both limits of the law); the datasheet's table of
+       model peaks against the hits bench at 300, 1000 and 3000 e-.
+   * - M3
+     - VTH ramps of 1.6 mV/us lag the trips by about 0.2 mV, which at fast_hot is most of the
+       0.3 mV between the release level and the rest level. The falling delay read -245 ns.
+     - minor
+     - Ramps at 0.5 mV/us.
+     - `model` at fast_hot: falling delay 166 ns in `signoff run signoff/loipix.toml`.
+   * - M4
+     - The matrix draws thresholds and gains from the 30 trim samples but has no spread of
+       Isat, because the mismatch run does not measure it, so its ToT spread is too small.
+     - minor
+     - None in this release. The matrix and the datasheet say so.
+     - `make matrix` (summary note).
+   * - M5
+     - A feedback capacitor drawn for 4 fF (1.58 um a side) instead of 2.13 fF passes LVS,
+       and the model follows it (Cf 4.39 fF, gain 33.5 uV/e-, ToT at 1500 e- still within
+       1.9 % at typical), so `model_tot` alone cannot see it. The fast_hot pulse of such a
+       pixel also outlasted the 10 us pulse bench, which then gave no figure.
+     - serious
+     - Planted fault `tests/faults/cf_drawn_large.patch`, caught by `gain`; the pulse bench
+       runs to 15 us.
+     - `gain` under the fault: 33.3, 30.7 and 36.6 uV/e- (pulse bench, extracted pixel).
+   * - M6
+     - With a 3.2 nA trim unit, the trim range of about +-250 e- left one of the 30 samples
+       (365 e- above the mean untrimmed threshold) at a pulse threshold of 305 e- at code 0,
+       so it missed 300 e-.
+     - serious
+     - IB_DAC 3.5 nA; the step grows by 9 %, and the 300 e- margin at slow_cold stays above
+       its floor.
+     - Own rows `function_trimmed` (0 errors in 30 samples), `threshold_margin_300e` (33.6 e-
+       at slow_cold) and `trimmed_threshold_centre`.

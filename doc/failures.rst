@@ -178,6 +178,75 @@ In `signoff run signoff/loipix.toml` on the extracted pixel, the untrimmed thres
 gain is 12 % lower (IN to OUT wiring adds to Cf) and the shorter folding sinks raise the
 amplifier's offset. The trim range is seven steps of about 70 e-, so one sample, 310 e- above
 the nominal threshold, keeps a pulse threshold of 308 e- at code 0 and misses 300 e-. Picking
-the code by pulse threshold does not help that sample. A larger step would cover it, but it
-would also lift code 4 at slow_cold past the 270 e- that the 300 e- margin allows. The row
-`function_trimmed` stays open with one error in 30 samples.
+the code by pulse threshold does not help that sample. The first estimate of the step that
+would cover it was too large and would have lifted code 4 at slow_cold past the 270 e- that the
+300 e- margin allows. The sample needs only about 20 e- less at code 0, 3.5 steps below the
+middle, which is 6 e- a step. IB_DAC is now 3.5 nA instead of 3.2 nA (9 % more step). In
+`signoff sim signoff/loipix.toml trim threshold hits` on the extracted pixel, sample 9 fires
+from 275 e- at code 0 and all 30 trimmed samples run the charge sequence with no error. The
+trimmed dispersion is 29.3 e- rms and the mean pulse threshold 196 e-, and the 300 e- margin at
+slow_cold falls from 36.7 to 33.6 e- against its 30 e- floor.
+
+Model VTH ramps too fast for the release level at fast_hot
+----------------------------------------------------------
+
+The model bench first ramped VTH at 1.6 mV/us to find the static threshold and its release.
+At fast_hot the release level sits only 0.3 mV above OUT's rest level, where the tail of the
+discharge law is steep, and the lag of both trips (about 0.2 mV each way) made the model's
+falling delay read -245 ns. The ramps now run at 0.5 mV/us, and the falling delay reads
+241 ns (`signoff sim signoff/loipix.toml model --corner fast_hot`, extracted pixel, IB_DAC at
+3.2 nA) and 166 ns in the sign-off run with IB_DAC at 3.5 nA, where the threshold at code 3
+sits 4 e- lower.
+
+Model peak from one pulse
+-------------------------
+
+The first model took the charge lost to Mf before the peak from the 1000 e- pulse alone and
+shaped it by Mf's current, 1 - exp(-V/UT). That put most of the loss into small pulses: the
+model's pixel needed 198 e- to reach its 144 e- static threshold at typical, where the 30
+transistor samples show a pulse threshold 10 +- 7 e- above the static one, and its 3000 e-
+peak read 188.5 mV against 171.6 mV in the hits bench. A second pulse of 200 e- now fixes the
+small-signal share of the loss, and the law passes through both pulses. The peak then lies
+within 0.3 % at 300 e- and 2 % at 3000 e- of the hits bench (typical and fast_hot,
+extracted, IB_DAC at 3.2 nA), and the model's pulse threshold sits 6.6 e- above its static one.
+
+Model Cf read where the loop gain has fallen
+--------------------------------------------
+
+With the better peak, the model's ToT at 1500 e- read 5.2 % short at typical. OUT fell 4 %
+slower than (Isat - Ileak)/Cf predicted, and the cause was Cf: the bench took it from the
+imaginary part of the transimpedance at 1 MHz, where the amplifier's loop gain is low enough
+to pull it to 2.38 fF. An AC sweep of the extracted pixel at typical reads 2.50 fF from 10 to
+60 kHz, which matches the MIM and the 0.30 fF of wiring from IN to OUT in the extracted
+netlist. Cf is now read at 20 kHz, and the error fell to 1.2 % at typical and 1.6 % at
+fast_hot (with IB_DAC still at 3.2 nA; the sign-off run at 3.5 nA reads 1.4, 2.1 and 2.0 % at
+typical, slow_cold and fast_hot). A side check of the feedback block's schematic at typical showed that Isat is flat
+from 80 to 150 mV of drain-source voltage once the law's own 1 - exp(-V/UT) is taken out, so
+the current was not the cause.
+
+Pulse bench too short for the fast_hot tail
+-------------------------------------------
+
+At fast_hot the threshold of the nominal pixel sits close to the rest level, so ToT at
+1000 e- is 4.60 us and the pulse bench, which ran to 10 us with the charge at 5 us, ended
+0.3 us after HIT fell. A pixel with a larger Cf (the planted fault below) kept HIT high past
+the end of the run, and the bench stopped with no figure instead of reporting the low gain.
+The pulse bench now runs to 15 us; the figures of the unchanged pixel are the same.
+
+Feedback capacitor drawn large (planted fault)
+----------------------------------------------
+
+The fault in `tests/faults/cf_drawn_large.patch` sizes Xcf 1.58 um a side (4.0 fF) instead of
+1.14 um (2.13 fF), as if Cf had been taken at 4 fF without redoing the gain budget. The layout
+takes Cf's size from the schematic, so the extracted pixel carries the larger Cf and still
+passes LVS. In `signoff sim signoff/loipix.toml pulse` on the extracted pixel the gain falls
+from 54.6, 50.8 and 59.7 uV/e- to 33.3, 30.7 and 36.6 uV/e- at typical, slow_cold and fast_hot,
+so the row `gain` (at least 40 uV/e-) catches it at every corner. ToT at 1000 e- grows from
+2.72, 2.56 and 4.60 us to 3.11, 2.79 and 6.41 us, because the tail of the discharge near the
+rest level slows with Cf.
+
+The model follows the slip. `signoff sim signoff/loipix.toml model --corner typical` on a copy
+with the patch applied (IB_DAC still at 3.2 nA) and the pixel redrawn reads Cf 4.39 fF instead of 2.50 fF, gain 33.5
+instead of 54.9 uV/e-, ENC 42.7 instead of 33.7 e-, a static threshold of 237 instead of
+144 e- at code 3 and a ToT linearity of 7.7 instead of 3.6 %, and still agrees with the
+transistors on ToT at 1500 e- within 1.9 %.

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from loipix import spice  # noqa: E402
+from loipix.results import figures  # noqa: E402
 
 BENCHES = ["csa", "discharge", "replica_loop", "disc", "dac", "hits"]
 POSTS = {"hits": "benches/hits_post.py"}
@@ -72,11 +73,6 @@ def deck(bench, crossing, folder, options):
             line = f".include {(ROOT / 'benches' / match.group(1)).resolve()}"
         out.append(line.replace("$PDK_ROOT", str(spice.PDK_ROOT)))
     return "\n".join(out) + "\n"
-
-
-def figures(text):
-    return {name: float(value) for name, value in
-            re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)}
 
 
 def run(bench, index, crossing, options, init):

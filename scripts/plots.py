@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the typical-corner runs of `signoff run signoff/loipix.toml` (extracted
-pixel), and a picture of the drawn pixel from build/gds.
+"""Datasheet plots from `signoff run signoff/loipix.toml` (extracted pixel): the typical-corner
+runs, and the model bench at every corner. Also a picture of the drawn pixel from build/gds.
 
 Writes doc/plots/*.png. Run `make plots` after a sign-off run; the PNG files are committed.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +18,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from loipix import model, results  # noqa: E402
+from loipix.errors import MeasurementError  # noqa: E402
 from loipix.linearity import LAW_CHARGES  # noqa: E402
 from loipix.waveform import read_columns  # noqa: E402
 
@@ -31,26 +34,15 @@ LAYOUT_LAYERS = [(31, 0, "#d9c9a0", "NWell"), (1, 0, "#4caf50", "Activ"), (5, 0,
                  (50, 0, "#f4511e", "Metal4"), (67, 0, "#6d4c41", "Metal5"), (36, 0, "#fdd835", "MIM")]
 
 
-def figure_lines(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        try:
-            values[name.strip()] = float(value)
-        except ValueError:
-            continue
-    return values
-
-
 def figures_of(path):
-    values = figure_lines(path)
-    if not values:
-        raise SystemExit(f"plots: no figures in {path}")
-    return values
+    try:
+        return results.figures_of(path)
+    except MeasurementError as error:
+        raise SystemExit(f"plots: {error}") from None
 
 
-def save(figure, name):
-    figure.text(0.01, 0.005, SOURCE, fontsize=7)
+def save(figure, name, source=SOURCE):
+    figure.text(0.01, 0.005, source, fontsize=7)
     figure.tight_layout()
     figure.savefig(OUT / name, dpi=90)
 
@@ -85,12 +77,48 @@ def tot():
 
 def noise():
     frequency, (density,) = read_columns(RUNS / "noise/typical/noise_spectrum.txt", ["onoise"])
-    figure, axis = plt.subplots(figsize=(7, 3.5))
-    axis.loglog(frequency, density * 1e9)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("noise at OUT (nV/sqrt(Hz))")
-    axis.grid(True, which="both", alpha=0.3)
+    shares = {name.removeprefix("share_").removesuffix("_pct"): value
+              for name, value in figures_of(RUNS / "noise/typical/post.log").items() if name.startswith("share_")}
+    if not shares:
+        raise SystemExit("plots: the noise post log lists no contributors")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.8), width_ratios=[1, 1])
+    left.loglog(frequency, density * 1e9)
+    left.set_xlabel("frequency (Hz)")
+    left.set_ylabel("noise at OUT (nV/sqrt(Hz))")
+    left.grid(True, which="both", alpha=0.3)
+    # an extracted device is a number, so it is labelled with its drain, gate and source
+    log = RUNS / "noise/typical/post.log"
+    places = dict(re.findall(r"(?m)^(\w+) sits between (.+)$", log.read_text()))
+    names = list(shares)[::-1]
+    labels = [f"{name}\n{', '.join(places[name].split(', ')[:3])}" if name in places else name for name in names]
+    right.barh(labels, [shares[name] for name in names])
+    right.set_xlabel("share of output noise power (%)")
+    right.tick_params(axis="y", labelsize=6)
+    right.set_title("five largest devices, 1 kHz to 100 MHz", fontsize=9)
     save(figure, "noise.png")
+
+
+def tot_corners():
+    charges = np.linspace(300, 3000, 55)
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for corner, colour in zip(results.CORNERS, ["C0", "C1", "C3"]):
+        folder = RUNS / "model" / corner
+        try:
+            parameters = model.load(folder / "model_parameters.json")
+        except MeasurementError as error:
+            raise SystemExit(f"plots: {error}") from None
+        values = figures_of(folder / "command.log")
+        axis.plot(charges, model.tot_s(parameters, charges) * 1e6, "-", color=colour, label=f"{corner}, model")
+        axis.plot([1000, 1500], [values["tot_1000e_ns"] / 1e3, values["tot_1500e_ns"] / 1e3], "o", color=colour,
+                  label=f"{corner}, transistors")
+    tots = [figures_of(RUNS / "tot/typical/post.log")[f"tot_{charge:.0f}e_ns"] / 1e3 for charge in LAW_CHARGES]
+    axis.plot(LAW_CHARGES, tots, "x", color="C0", label="typical, transistors (tot bench)")
+    axis.set_xlabel("charge (e-)")
+    axis.set_ylabel("ToT (us)")
+    axis.legend(fontsize=7)
+    axis.grid(True, alpha=0.3)
+    save(figure, "tot_corners.png", "extracted pixel, signoff run signoff/loipix.toml: model bench at each corner, "
+         "tot bench at typical")
 
 
 def trim():
@@ -144,7 +172,7 @@ def layout():
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    for plot in (pulses, tot, noise, trim, layout):
+    for plot in (pulses, tot, tot_corners, noise, trim, layout):
         plot()
         print(f"plots: {plot.__name__} written")
 

@@ -13,15 +13,15 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from loipix.results import figures  # noqa: E402
+
 CONFIG = "signoff/loipix.toml"
 BENCHES = {"pulse": "benches/pulse_post.py", "tot": "benches/tot_post.py"}
 FIGURES = {"pulse": ["gain_uv_per_e", "toa_ns", "tot_ns"], "tot": ["tot_300e_ns", "tot_3000e_ns", "linearity_pct"]}
 TIGHTER = {"abstol": "1e-16", "chgtol": "1e-21", "vntol": "1e-8"}
 LIMIT_PCT = 0.5
-
-
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
 
 
 def main():
