@@ -21,7 +21,7 @@ from loipix.command import environment, pixel_deck, simulate  # noqa: E402
 from loipix.errors import MeasurementError  # noqa: E402
 from loipix.linearity import LAW_CHARGES, linearity_pct  # noqa: E402
 from loipix.noise import integrate  # noqa: E402
-from loipix.post import run_folder  # noqa: E402
+from loipix.post import read_number, run_folder  # noqa: E402
 from loipix.settings import read as read_settings  # noqa: E402
 from loipix.spice import SimulationError  # noqa: E402
 from loipix.waveform import crossings, read_columns, tot_toa  # noqa: E402
@@ -102,19 +102,6 @@ wrdata model_tot_wave.txt v(hit)"""
     simulate(folder, "transistors", pixel_deck(header, netlist, "model, transistors at 1500 e-", body, control))
     time, (hit,) = read_columns(folder / "model_tot_wave.txt", ["hit"])
     return tot_toa(time, hit, PULSE, level)
-
-
-def read_number(path):
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found")
-    fields = path.read_text(errors="replace").split()
-    try:
-        value = float(fields[0]) if len(fields) == 1 else math.nan
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise MeasurementError(f"{path}: expected one number, found {' '.join(fields)[:60]!r}")
-    return value
 
 
 def first(times, after, what):

@@ -6,28 +6,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from loipix.errors import MeasurementError
 from loipix.noise import budget, enc_electrons, integrate, read_raw
-from loipix.post import run, run_folder
+from loipix.post import read_number, run, run_folder
 from loipix.waveform import read_columns
-
-
-def read_gain(path):
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found")
-    fields = path.read_text(errors="replace").split()
-    if len(fields) != 1:
-        raise MeasurementError(f"{path}: expected one number, found {' '.join(fields)[:60]!r}")
-    try:
-        return float(fields[0])
-    except ValueError:
-        raise MeasurementError(f"{path}: {fields[0][:60]!r} is not a number") from None
 
 
 def main():
     folder = run_folder()
     frequency, (density,) = read_columns(folder / "noise_spectrum.txt", ["onoise_spectrum"])
-    gain = read_gain(folder / "gain.txt")
+    gain = read_number(folder / "gain.txt")
 
     rms = integrate(frequency, density, 1e3, 100e6)
     print(f"enc_e = {enc_electrons(rms, gain):.4g}")

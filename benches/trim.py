@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 from loipix.command import environment, pixel_deck, simulate  # noqa: E402
 from loipix.errors import MeasurementError  # noqa: E402
 from loipix.hits import LENGTH, charge_times, sequence_errors  # noqa: E402
-from loipix.post import run_folder  # noqa: E402
+from loipix.post import read_number, run_folder  # noqa: E402
 from loipix.settings import read as read_settings  # noqa: E402
 from loipix.spice import SimulationError  # noqa: E402
 from loipix.trim import CODES, find_trip, pick_code, pulse_threshold, threshold_e  # noqa: E402
@@ -113,7 +113,7 @@ echo "$&gain_v_per_e" > trim_gain.txt
 wrdata trim_wave.txt v(vth) v(hit)"""
     body = f"Xcharge IN loipix_charge charge_e={CHARGE_E} start={PULSE:.9g}"
     simulate(folder, "trim", deck(header, netlist, "search", body, control))
-    gain = float((folder / "trim_gain.txt").read_text().split()[0])
+    gain = read_number(folder / "trim_gain.txt")
     time, (vth, hit) = read_columns(folder / "trim_wave.txt", ["vth", "hit"])
     trips = {}
     for code in CODES:

@@ -61,6 +61,17 @@ class Parameters:
         loss_law(self)
 
 
+def solve(increasing, target, low, high, steps):
+    """Where an increasing function reaches target between low and high, by bisection."""
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if increasing(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / ELECTRON
 
@@ -98,13 +109,7 @@ def loss_law(p):
     low, high = small * (1 + 1e-12), 1e6 * reference
     if not reference_loss(low) < reference < reference_loss(high):
         raise MeasurementError("no loss law passes through both measured pulses")
-    for _ in range(200):
-        middle = 0.5 * (low + high)
-        if reference_loss(middle) < reference:
-            low = middle
-        else:
-            high = middle
-    full = 0.5 * (low + high)
+    full = solve(reference_loss, reference, low, high, 200)
     return full, -full / p.small_e * math.log1p(-small / full)
 
 
@@ -116,14 +121,7 @@ def loss_e(p, charge_e):
 
 def pulse_threshold_e(p):
     """Smallest charge whose peak reaches the threshold."""
-    low, high = 0.0, 1e5
-    for _ in range(100):
-        middle = 0.5 * (low + high)
-        if peak_v(p, middle) < p.threshold_v:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return solve(lambda charge: peak_v(p, charge), p.threshold_v, 0.0, 1e5, 100)
 
 
 def peak_v(p, charge_e):

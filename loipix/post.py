@@ -1,5 +1,6 @@
 """What every post script of a bench shares: its run folder, the HIT logic level and its error exit."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -25,3 +26,20 @@ def run(name, main):
         main()
     except MeasurementError as error:
         sys.exit(f"{name}: {error}")
+
+
+def read_number(path):
+    """The one finite number that an ngspice echo wrote to a file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    fields = path.read_text(errors="replace").split()
+    if len(fields) != 1:
+        raise MeasurementError(f"{path}: expected one number, found {' '.join(fields)[:60]!r}")
+    try:
+        value = float(fields[0])
+    except ValueError:
+        raise MeasurementError(f"{path}: {fields[0][:60]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{path}: {fields[0]} is not a finite number")
+    return value

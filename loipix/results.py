@@ -110,3 +110,8 @@ def run_name(run):
     if not all(isinstance(data.get(key), str) for key in ("version", "verdict")):
         raise MeasurementError(f"{report}: no version or verdict")
     return f"signoff {data['version']}, {day}, verdict {data['verdict']}"
+
+
+def noise_places(path):
+    """Device -> its nets, from the "x171 sits between ..." lines of a noise post log."""
+    return dict(re.findall(r"(?m)^(\w+) sits between (.+)$", Path(path).read_text()))

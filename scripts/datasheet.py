@@ -7,7 +7,6 @@ Run `make datasheet` after `make signoff`, `make results` and `make matrix`. Eac
 written by hand.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -18,7 +17,8 @@ from loipix import model  # noqa: E402
 from loipix.errors import MeasurementError  # noqa: E402
 from loipix.hits import charge_times  # noqa: E402
 from loipix.results import (CORNERS, MATRIX, SCHEMATIC_RUN, SIGNOFF_RUN, figures_of, limit_text,  # noqa: E402
-                            matrix_summary, model_figures, model_values, nested, row_values, run_name, spec_rows)
+                            matrix_summary, model_figures, model_values, nested, noise_places, row_values,
+                            run_name, spec_rows)
 from loipix.waveform import read_columns  # noqa: E402
 
 DATASHEET = ROOT / "doc/datasheet.rst"
@@ -163,7 +163,7 @@ def noise_block():
     for corner in CORNERS:
         log = SIGNOFF_RUN / f"spec/noise/{corner}/post.log"
         shares = {name: value for name, value in figures_of(log).items() if name.startswith("share_")}
-        places = dict(re.findall(r"(?m)^(\w+) sits between (.+)$", log.read_text()))
+        places = noise_places(log)
         for name, share in shares.items():
             device = name.removeprefix("share_").removesuffix("_pct")
             rows.append([corner, f"{device} ({places.get(device, 'named in the schematic')})", f"{share:.1f}"])

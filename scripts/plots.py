@@ -5,7 +5,6 @@ runs, and the model bench at every corner. Also a picture of the drawn pixel fro
 Writes doc/plots/*.png. Run `make plots` after a sign-off run; the PNG files are committed.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -87,8 +86,7 @@ def noise():
     left.set_ylabel("noise at OUT (nV/sqrt(Hz))")
     left.grid(True, which="both", alpha=0.3)
     # an extracted device is a number, so it is labelled with its drain, gate and source
-    log = RUNS / "noise/typical/post.log"
-    places = dict(re.findall(r"(?m)^(\w+) sits between (.+)$", log.read_text()))
+    places = results.noise_places(RUNS / "noise/typical/post.log")
     names = list(shares)[::-1]
     labels = [f"{name}\n{', '.join(places[name].split(', ')[:3])}" if name in places else name for name in names]
     right.barh(labels, [shares[name] for name in names])
