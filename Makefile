@@ -47,7 +47,7 @@ plots:
 	$(PYTHON) scripts/plots.py
 
 # after `make signoff`: the same benches on the schematics. signoff sim exits non-zero when a row
-# is missed on the schematic (VTH is set for the extracted gain), which the tables show, so its
+# is missed on the schematic (IB_TH is set for the extracted gain), which the tables show, so its
 # exit status does not stop the make.
 SCHEMATIC_BENCHES := hits pulse noise loop baseline tot power startup threshold discharge replica_loop model
 results:

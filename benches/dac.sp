@@ -7,6 +7,7 @@ loipix trim DAC: current into TA at every trim code, TA and TB held at the load 
 * supply and bias
 vsupply vdd 0 {vdd}
 ibias ib_dac 0 {ib_dac}
+ithreshold ib_th 0 {ib_th}
 
 * trim bits through 10 kOhm, code set by alterparam
 vtrim0 trim0_s 0 {vdd*(code - 2*floor(code/2))}
@@ -20,7 +21,7 @@ rtrim2 trim2_s trim2 {trim_r}
 vta ta 0 {level}
 vtb tb 0 {level}
 
-xdac trim0 trim1 trim2 ib_dac ta tb vdd 0 loipix_dac
+xdac trim0 trim1 trim2 ib_dac ib_th ta tb vdd 0 loipix_dac
 
 .control
 * Every op starts a new plot, so the steps are kept in shell variables.

@@ -7,7 +7,7 @@ Ibias_fb IB_FB 0 PWL(0 0 10u {ib_fb})
 Vbaseline VBL 0 PWL(0 0 10u {vbl})
 Vinput IN 0 PWL(0 0 10u {vbl})
 Voutput OUT 0 PWL(0 0 10u {vbl+0.15})
-Xfb IN OUT VBL IB_FB VDD 0 loipix_fb
+Xfb IN OUT VBL IB_FB BL VDD 0 loipix_fb
 
 .control
 save i(voutput)

@@ -13,19 +13,18 @@ Ibias_cas VDD IB_CAS {ib_cas}
 Ibias_fb IB_FB 0 {ib_fb}
 Ibias_disc VDD IB_DISC {ib_disc}
 Ibias_dac IB_DAC 0 {ib_dac}
+Ibias_th IB_TH 0 {ib_th}
 
-* baseline and threshold references
+* baseline reference
 Vbaseline vbl_source 0 {vbl}
 Rbaseline vbl_source VBL {ref_r}
-Vthreshold vth_source 0 {vbl+vth_offset}
-Rthreshold vth_source VTH {ref_r}
 
 * Cf sits inside loipix_csa, so the loop is rebuilt from the amplifier and its capacitors
 * to open it at OUT.
 Xamp IN VBL OUT_AMP IB_CSA IB_CAS VDD 0 loipix_csa_amp
 Xcaps IN OUT 0 loipix_csa_caps
-Xfb IN OUT VBL IB_FB VDD 0 loipix_fb
-Xdisc OUT VTH TA TB HIT IB_DISC VDD 0 loipix_disc
+Xfb IN OUT VBL IB_FB BL VDD 0 loipix_fb
+Xdisc OUT BL TA TB HIT IB_DISC VDD 0 loipix_disc
 Xsensor IN loipix_sensor ileak={ileak}
 
 * trim DAC at code 3, and the wire loads of the pixel top
@@ -33,7 +32,7 @@ Vtrim_high trim_high 0 {vdd}
 Rtrim0 trim_high TRIM0 {trim_r}
 Rtrim1 trim_high TRIM1 {trim_r}
 Rtrim2 0 TRIM2 {trim_r}
-Xdac TRIM0 TRIM1 TRIM2 IB_DAC TA TB VDD 0 loipix_dac
+Xdac TRIM0 TRIM1 TRIM2 IB_DAC IB_TH TA TB VDD 0 loipix_dac
 Xwire_in IN 0 cparasitic c=0.5f
 Xwire_out OUT 0 cparasitic c=1.5f
 

@@ -1,9 +1,11 @@
 """Pixel model of this corner from short runs, and its ToT at 1500 e- against a transistor run.
 
 The parameter run is one deck on the pixel: the transimpedance at 20 kHz for Cf, the output
-noise, a 1000 e- pulse for the gain, the rise, the loss to Mf and the discriminator delays, a
-200 e- pulse for the loss of a small pulse, and slow VTH ramps down and up for the static threshold and its hysteresis. Isat comes from
-the feedback block alone. The transistor run is a separate deck with one 1500 e- pulse.
+noise, a 1000 e- pulse for the gain, the rise, the loss to
+Mf and the discriminator delays, a 200 e- pulse (its rising delay also sets the discriminator's
+bandwidth for noise hits) for the loss of a small pulse, and a slow VBL ramp
+up and down for the static threshold and its hysteresis. Isat comes from the feedback block alone.
+The transistor run is a separate deck with one 1500 e- pulse.
 """
 
 import math
@@ -34,23 +36,27 @@ SMALL_PULSE = 14e-6
 # Cf from the transimpedance where the loop gain is still high; by 1 MHz it reads 5 % low
 AC_FREQUENCY = 20e3
 
-# VTH ramps of the parameter run at 0.5 mV/us, so that the trips lag by well under 0.1 mV. At
-# fast_hot the release level sits a fraction of a millivolt above the rest level, where the
-# discharge law is steep, so a faster ramp makes the model's ToT wrong by hundreds of ns.
-ABOVE = 0.010
-BELOW = 0.025
-DOWN = (21e-6, 91e-6)
-UP = (92e-6, 162e-6)
-STOP = 163e-6
+# VBL ramps of the parameter run, which OUT follows. BL rises at 0.08 to 0.1 mV/us near the
+# threshold, so a ramp under about 0.1 mV/us never trips. VBL therefore rises 4 mV quickly and
+# then at 0.15 mV/us, and OUT - BL crosses the threshold at about 0.05 mV/us. VBL then falls at
+# 0.1 mV/us while BL still rises. Both trips then lag by a few hundredths of a millivolt, where a
+# 0.5 mV/us ramp put the threshold 0.12 mV high.
+FAST_STEP = 0.004
+UP = (21e-6, 179e-6)
+DOWN = (180e-6, 380e-6)
+STOP = 381e-6
+TOP = FAST_STEP + 0.15e3 * (UP[1] - UP[0] - 8e-6)
+BOTTOM = TOP - 0.1e3 * (DOWN[1] - DOWN[0])
+RAMP_POINTS = [(0.0, 0.0), (UP[0], 0.0), (UP[0] + 8e-6, FAST_STEP), (UP[1], TOP), (DOWN[0], TOP),
+               (DOWN[1], BOTTOM), (STOP, BOTTOM)]
 
 
-def vth_source(nominal):
-    points = [(0.0, nominal), (20e-6, nominal), (DOWN[0], nominal + ABOVE), (DOWN[1], nominal - BELOW),
-              (UP[0], nominal - BELOW), (UP[1], nominal + ABOVE), (STOP, nominal)]
-    return "alter @vthreshold[pwl] = [ " + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + " ]"
+def vbl_source(rest):
+    points = " ".join(f"{time:.9g} {rest + step:.6g}" for time, step in RAMP_POINTS)
+    return f"alter @vbaseline[pwl] = [ {points} ]"
 
 
-def parameter_run(folder, header, netlist, nominal):
+def parameter_run(folder, header, netlist, rest):
     body = f"""Xcharge IN loipix_charge charge_e={REFERENCE_E} start={PULSE:.9g}
 Xsmall IN loipix_charge charge_e={SMALL_E} start={SMALL_PULSE:.9g}
 .param shot_noise=1
@@ -63,10 +69,10 @@ echo "$&cf" > model_cf.txt
 noise v(xpixel.out) vnoise_input dec 40 1k 100meg 1
 setplot noise1
 wrdata model_noise.txt onoise_spectrum
-{vth_source(nominal)}
-save v(xpixel.out) v(hit) v(vth)
+{vbl_source(rest)}
+save v(xpixel.out) v(xpixel.bl) v(hit)
 tran 2n {STOP:.9g} 0 20n
-wrdata model_wave.txt v(xpixel.out) v(hit) v(vth)"""
+wrdata model_wave.txt v(xpixel.out) v(xpixel.bl) v(hit)"""
     simulate(folder, "parameters", pixel_deck(header, netlist, "model parameters", body, control))
 
 
@@ -81,7 +87,7 @@ Ibias_fb IB_FB 0 PWL(0 0 10u {{ib_fb}})
 Vbaseline VBL 0 PWL(0 0 10u {{vbl}})
 Vinput IN 0 PWL(0 0 10u {{vbl}})
 Voutput OUT 0 PWL(0 0 10u {{vbl+0.15}})
-Xfb IN OUT VBL IB_FB VDD 0 loipix_fb
+Xfb IN OUT VBL IB_FB BL VDD 0 loipix_fb
 .control
 save i(voutput)
 tran 1u 1.5m uic
@@ -111,8 +117,8 @@ def first(times, after, what):
     return float(times[0])
 
 
-def measure(folder, corner, temp, ileak, isat, nominal, level):
-    time, (out, hit, vth) = read_columns(folder / "model_wave.txt", ["out", "hit", "vth"])
+def measure(folder, corner, temp, ileak, isat, level):
+    time, (out, bl, hit) = read_columns(folder / "model_wave.txt", ["out", "bl", "hit"])
     frequency, (density,) = read_columns(folder / "model_noise.txt", ["onoise_spectrum"])
 
     rest = out[(time > PULSE - 0.5e-6) & (time < PULSE)]
@@ -134,23 +140,31 @@ def measure(folder, corner, temp, ileak, isat, nominal, level):
     rising, _ = crossings(time[:top + 1], out[:top + 1], baseline + 0.9 * height)
     t90 = first(rising, PULSE, "90 % crossing of OUT")
 
-    # static trip with VTH falling, release with VTH rising
+    # static trip with VBL rising, release with VBL falling
+    difference = out - bl
     hit_up, hit_down = crossings(time, hit, level)
-    trip_time = first(hit_up, DOWN[0], "rising HIT on the falling VTH ramp")
-    release_time = first(hit_down, UP[0], "falling HIT on the rising VTH ramp")
-    if trip_time > DOWN[1] or release_time > UP[1]:
-        raise MeasurementError("HIT does not switch within the VTH ramps")
-    trip = float(np.interp(trip_time, time, vth))
-    release = float(np.interp(release_time, time, vth))
-    threshold = nominal - trip
-    hysteresis = release - trip
+    trip_time = first(hit_up, UP[0], "rising HIT on the rising VBL ramp")
+    release_time = first(hit_down, DOWN[0], "falling HIT on the falling VBL ramp")
+    if trip_time > UP[1] or release_time > DOWN[1]:
+        raise MeasurementError("HIT does not switch within the VBL ramps")
+    threshold = float(np.interp(trip_time, time, difference))
+    hysteresis = threshold - float(np.interp(release_time, time, difference))
 
-    # discriminator delays on the reference pulse
-    out_up, _ = crossings(time, out, baseline + threshold)
-    _, out_down = crossings(time, out, baseline + threshold - hysteresis)
+    # discriminator delays on the reference pulse, OUT against BL
+    out_up, _ = crossings(time, difference, threshold)
+    _, out_down = crossings(time, difference, threshold - hysteresis)
     hit_rise = first(hit_up, PULSE, "rising HIT after the reference pulse")
     hit_fall = first(hit_down, hit_rise, "falling HIT after the reference pulse")
 
+    delay_rise = hit_rise - first(out_up, PULSE, "OUT crossing the threshold")
+
+    # The discriminator's bandwidth for noise comes from its rising delay on the small pulse,
+    # whose peak clears the threshold by about one ENC as a noise excursion would. A delay
+    # taken from a large pulse is shorter, and with it the model gave 2.3 times the hits that
+    # a noise run counted.
+    small_delay = first(hit_up, SMALL_PULSE, "rising HIT after the small pulse") - \
+        first(out_up, SMALL_PULSE, "OUT crossing the threshold on the small pulse")
+    disc_noise, nu0 = model.discriminator_noise(frequency, density, small_delay)
     parameters = model.Parameters(
         corner=corner, temp_c=temp, ileak_a=ileak,
         cf_f=read_number(folder / "model_cf.txt"), isat_a=isat,
@@ -158,10 +172,11 @@ def measure(folder, corner, temp, ileak, isat, nominal, level):
         small_gain_v_per_e=small_height / SMALL_E, small_e=SMALL_E,
         peak_s=float(time[top] - PULSE), rise_tau_s=(t90 - t10) / math.log(9.0),
         baseline_v=baseline, threshold_v=threshold, hysteresis_v=hysteresis,
-        delay_rise_s=hit_rise - first(out_up, PULSE, "OUT crossing the threshold"),
+        delay_rise_s=delay_rise,
         delay_fall_s=hit_fall - first(out_down, time[top], "OUT falling through the release level"),
-        noise_v=integrate(frequency, density, 1e3, 100e6))
-    return parameters, hit_fall - hit_rise
+        noise_v=integrate(frequency, density, 1e3, 100e6),
+        disc_noise_v=disc_noise, nu0_hz=nu0)
+    return parameters, hit_fall - hit_rise, model.zero_crossing_rate_hz(frequency, density)
 
 
 def main():
@@ -178,10 +193,9 @@ def main():
 
     try:
         settings = read_settings()
-        nominal = settings["vbl"] + settings["vth_offset"]
         isat = fb_run(folder, header, netlist)
-        parameter_run(folder, header, netlist, nominal)
-        parameters, tot_reference = measure(folder, corner, temp, ileak, isat, nominal, level)
+        parameter_run(folder, header, netlist, settings["vbl"])
+        parameters, tot_reference, out_nu0 = measure(folder, corner, temp, ileak, isat, level)
         transistors = transistor_run(folder, header, netlist, level)
         predicted = model.tot_s(parameters, CHARGE_E)
         linearity = linearity_pct(LAW_CHARGES, model.tot_s(parameters, LAW_CHARGES))
@@ -208,6 +222,9 @@ def main():
     print(f"delay_rise_ns = {p.delay_rise_s * 1e9:.1f}")
     print(f"delay_fall_ns = {p.delay_fall_s * 1e9:.1f}")
     print(f"enc_e = {model.enc_e(p):.2f}")
+    print(f"nu0_khz = {p.nu0_hz * 1e-3:.1f}")
+    print(f"out_nu0_khz = {out_nu0 * 1e-3:.1f}")
+    print(f"noise_hit_hz = {model.noise_hit_hz(p):.4g}")
     print(f"model_toa_{REFERENCE_E}e_ns = {float(model.toa_s(p, REFERENCE_E)) * 1e9:.1f}")
     print(f"tot_{REFERENCE_E}e_ns = {tot_reference * 1e9:.1f}")
     print(f"model_tot_{REFERENCE_E}e_ns = {model.tot_s(p, REFERENCE_E) * 1e9:.1f}")

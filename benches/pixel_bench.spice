@@ -11,14 +11,12 @@ Ibias_cas VDD IB_CAS PWL(0 {ib_cas*ramp_from} 10u {ib_cas})
 Ibias_fb IB_FB 0 PWL(0 {ib_fb*ramp_from} 10u {ib_fb})
 Ibias_disc VDD IB_DISC PWL(0 {ib_disc*ramp_from} 10u {ib_disc})
 Ibias_dac IB_DAC 0 PWL(0 {ib_dac*ramp_from} 10u {ib_dac})
+Ibias_th IB_TH 0 PWL(0 {ib_th*ramp_from} 10u {ib_th})
 
-* baseline and threshold references through their source resistance
+* baseline reference through its source resistance; PWL so that a threshold search can ramp it
 Vbaseline vbl_source 0 PWL(0 {vbl*ramp_from} 10u {vbl})
 Rbaseline vbl_source VBL {ref_r}
 Cbaseline VBL 0 100f
-Vthreshold vth_source 0 PWL(0 {(vbl+vth_offset)*ramp_from} 10u {vbl+vth_offset})
-Rthreshold vth_source VTH {ref_r}
-Cthreshold VTH 0 100f
 
 * static trim bits; the sources are PWL so that a trim search can step them
 Vtrim0 trim0_source 0 PWL(0 {vdd*(code-2*floor(code/2))} 1 {vdd*(code-2*floor(code/2))})
@@ -28,7 +26,7 @@ Rtrim0 trim0_source TRIM0 {trim_r}
 Rtrim1 trim1_source TRIM1 {trim_r}
 Rtrim2 trim2_source TRIM2 {trim_r}
 
-Xpixel IN VBL VTH IB_CSA IB_CAS IB_FB IB_DISC IB_DAC TRIM0 TRIM1 TRIM2 HIT VDD 0 loipix_pixel
+Xpixel IN VBL IB_TH IB_CSA IB_CAS IB_FB IB_DISC IB_DAC TRIM0 TRIM1 TRIM2 HIT VDD 0 loipix_pixel
 Xsensor IN loipix_sensor charge_e=0 ileak={ileak} shot={shot_noise}
 
 * next stage: a kit inverter on its own supply, and the wire to it

@@ -9,7 +9,7 @@ Vinput IN 0 {vbl}
 Voutput OUT 0 {vbl+0.15}
 
 * The follower gate is a few fF against 300 fF on D, so a voltage injection there is exact.
-Xcore IN OUT VBL IB_FB D DG VDD 0 loipix_fb_core
+Xcore IN OUT VBL IB_FB BL D DG VDD 0 loipix_fb_core
 Vinject DG D dc 0 ac 1
 
 .control

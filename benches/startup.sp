@@ -8,17 +8,17 @@ loipix startup: baseline settling after a 10 us ramp of the supply, references a
 Xflood IN loipix_charge charge_e={flood} start=600u
 
 .control
-save v(xpixel.out)
+save v(xpixel.out) v(xpixel.bl)
 
 * power-up from ground; the replica loop charges 300 fF on its own node from 1 nA
 tran 50n 800u uic
-wrdata startup_ramp.txt v(xpixel.out)
+wrdata startup_ramp.txt v(xpixel.out) v(xpixel.bl)
 
 * 30000 e- at 600 us rail OUT
 alterparam flood=30000
 reset
 tran 50n 800u uic
 meas tran out_railed max v(xpixel.out) from=600u to=610u
-wrdata startup_flood.txt v(xpixel.out)
+wrdata startup_flood.txt v(xpixel.out) v(xpixel.bl)
 .endc
 .end

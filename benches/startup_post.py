@@ -16,15 +16,19 @@ FINAL_FROM = 750e-6
 
 def main():
     folder = run_folder()
-    time, (out,) = read_columns(folder / "startup_ramp.txt", ["out"])
-    settle, final = settle_time(time, out, BAND, FINAL_FROM)
-    print(f"settle_us = {settle * 1e6:.3f}")
+    # The discriminator compares OUT with the held baseline BL, so both must settle.
+    time, (out, held) = read_columns(folder / "startup_ramp.txt", ["out", "bl"])
+    settle_out, final = settle_time(time, out, BAND, FINAL_FROM)
+    settle_held, _final = settle_time(time, held, BAND, FINAL_FROM)
+    print(f"settle_us = {max(settle_out, settle_held) * 1e6:.3f}")
+    print(f"held_settle_us = {settle_held * 1e6:.3f}")
     print(f"baseline_mv = {final * 1e3:.3f}")
 
-    time, (out,) = read_columns(folder / "startup_flood.txt", ["out"])
+    time, (out, held) = read_columns(folder / "startup_flood.txt", ["out", "bl"])
     after = time >= FLOOD_AT
     recovered, _final = settle_time(time[after], out[after], BAND, FINAL_FROM)
-    print(f"recovery_us = {(recovered - FLOOD_AT) * 1e6:.3f}")
+    recovered_held, _final = settle_time(time[after], held[after], BAND, FINAL_FROM)
+    print(f"recovery_us = {(max(recovered, recovered_held) - FLOOD_AT) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

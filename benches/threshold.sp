@@ -7,10 +7,10 @@ loipix threshold: pulse threshold of a noiseless pixel against its static thresh
 .param charge=1000
 Xcharge IN loipix_charge charge_e={charge} start=5u
 .csparam half_vdd={vdd/2}
-.csparam vth_nominal={vbl+vth_offset}
+.csparam vbl_rest={vbl}
 
 .control
-save v(hit) v(xpixel.out) v(vth)
+save v(hit) v(xpixel.out) v(xpixel.bl)
 
 * gain from 1000 e-
 tran 5n 8u
@@ -25,15 +25,18 @@ set gain = "$&gain_v_per_e"
 foreach code 3 4
   alterparam code=$code
 
-* static threshold: VTH falls at 2 mV/us until HIT rises
+* Static threshold: VBL, and OUT with it, falls 15 mV and then rises at 2 mV/us until HIT
+* rises. BL lags OUT on both ramps, so the threshold is OUT over BL at the rising edge.
   alterparam charge=0
   reset
-  let top = vth_nominal + 0.045
-  let bottom = vth_nominal - 0.045
-  alter @vthreshold[pwl] = [ 0 $&top 3u $&top 48u $&bottom ]
-  tran 10n 48u 0 50n
-  meas tran vth_trip find v(vth) when v(hit)=half_vdd rise=1
-  let static_e = (vth_nominal - vth_trip)/$gain
+  let vbl_low = vbl_rest - 0.015
+  let vbl_high = vbl_rest + 0.030
+  alter @vbaseline[pwl] = [ 0 $&vbl_rest 2u $&vbl_rest 7u $&vbl_low 29.5u $&vbl_high ]
+  tran 10n 29.5u 0 50n
+  meas tran trip_time when v(hit)=half_vdd rise=1 td=7u
+  meas tran out_trip find v(xpixel.out) at=trip_time
+  meas tran bl_trip find v(xpixel.bl) at=trip_time
+  let static_e = (out_trip - bl_trip)/$gain
   set static_$code = "$&static_e"
   echo "static_code{$code}_e = $&static_e"
 
@@ -48,6 +51,7 @@ foreach code 3 4
     set middle = "$&middle"
     alterparam charge=$middle
     reset
+    alter @vbaseline[pwl] = [ 0 $&vbl_rest 1 $&vbl_rest ]
     tran 5n 8u 0 20n
     meas tran hit_peak max v(hit) from=5u to=8u
     if hit_peak > half_vdd
@@ -72,6 +76,8 @@ foreach code 3 4
 end
 
 * middle codes against 200 e-, and the room that 300 e- has above both
+let static_mean_e = ($static_3 + $static_4)/2
+print static_mean_e
 let step_e = $static_4 - $static_3
 let middle_error_steps = abs(($pulse_3 + $pulse_4)/2 - 200)/step_e
 let margin_300e = 300 - max($pulse_3, $pulse_4)

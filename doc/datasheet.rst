@@ -5,26 +5,31 @@ loipix is one pixel of a monolithic particle-tracking sensor on IHP SG13G2, buil
 sg13_lv devices. Charge from a 2 fF collection electrode is integrated on a 2.1 fF MIM
 feedback capacitor by a folded-cascode charge amplifier. A weak-inversion NMOS (Mf) discharges
 the capacitor at a constant current, so the output pulse is a triangle whose width grows
-linearly with charge. A two-stage discriminator compares it with VTH, and HIT is high while the
-pulse is above the threshold: the width of HIT is the time over threshold (ToT) and its leading
-edge the time of arrival (ToA). A 3-bit current DAC trims the threshold of each pixel.
+linearly with charge. A two-stage discriminator compares OUT with BL, a held copy of OUT's own
+baseline, and HIT is high while OUT is above BL by more than the threshold. The width of HIT is
+the time over threshold (ToT) and its leading edge the time of arrival (ToA). The threshold is
+set by a bias current (IB_TH), and a 3-bit current DAC trims it in each pixel.
 
 Mf's gate comes from ten replica copies of Mf fed with 1 nA through a level shift that keeps
 them saturated at every corner. The discharge current is therefore a tenth of a bias current
 at every corner (row `discharge_current` below), and the baseline moves only by the few
-millivolts that the sensor leakage needs.
+millivolts that the sensor leakage needs. One more unit of Mf on the same gate charges BL's
+218 fF capacitor from OUT, so BL can rise no faster than Isat allows.
 
 ::
 
-            VBL        IB_CSA IB_CAS      IB_FB            VTH   IB_DISC     IB_DAC  TRIM[2:0]
-             |            |    |            |               |       |            |      |||
-  sensor   +-+------------+----+--+    +----+---------+   +-+-------+---+   +----+------+++-+
-  2 fF --->| IN    loipix_csa     |OUT | loipix_fb     |   | loipix_disc |<==| loipix_dac    |
-  ileak    | (PMOS pair, folded   |--->| Mf  IN<->OUT  |-->| preamp and  |TA | 7 steered     |
-  Qtest    |  cascode, Cf, CL)    |    | Mr  replica   |   | decision    |TB | unit currents |
-           +----------------------+    +---------------+   +------+------+   +---------------+
-                                                                  |
-                                                                 HIT --> next stage
+            VBL        IB_CSA IB_CAS      IB_FB               IB_DISC         IB_TH IB_DAC TRIM[2:0]
+             |            |    |            |                    |              |      |   |||
+  sensor   +-+------------+----+--+    +----+----------+   +-----+-------+   +--+------+---+++--+
+  2 fF --->| IN    loipix_csa     |OUT | loipix_fb     |OUT| loipix_disc |<==| loipix_dac       |
+  ileak    | (PMOS pair, folded   |--->| Mf  IN<->OUT  |-->| preamp and  |TA | 7 steered units  |
+  Qtest    |  cascode, Cf, CL)    |    | Mr  replica   |BL | decision    |TB | and the IB_TH    |
+           +----------------------+    | Mh  hold      |-->|             |   | copy into TA     |
+                                       +-------+-------+   +------+------+   +------------------+
+                                               | BL               |
+                                              ===  Xcbl          HIT --> next stage
+                                               |
+                                              VSS
 
 Ports
 -----
@@ -42,9 +47,6 @@ Ports
    * - VBL
      - reference
      - baseline, 0.40 V through 10 kOhm (0.30 to 0.50 V allowed)
-   * - VTH
-     - reference
-     - threshold, VBL + 10.0 mV through 10 kOhm, one value at every corner
    * - IB_CSA
      - bias, into the pin
      - 30 nA, sets the 300 nA input tail
@@ -59,7 +61,10 @@ Ports
      - 10 nA, preamplifier and decision stage
    * - IB_DAC
      - bias, out of the pin
-     - 3.5 nA, one trim unit, a step of about 76 e- at typical
+     - 3.5 nA, one trim unit
+   * - IB_TH
+     - bias, out of the pin
+     - 13.5 nA, copied 1:1 into TA, sets the threshold over BL, one value at every corner
    * - TRIM0 to TRIM2
      - static input
      - trim code, 0 to 7; a higher code gives a higher threshold
@@ -70,7 +75,9 @@ Ports
      - supply
      - 1.14 to 1.26 V
 
-The drawn pixel is 68 x 46 um.
+The drawn pixel is 67.95 x 46.15 um. BL is internal and has no port. Its hold capacitor
+(Xcbl, a 12 x 12 um MIM) is drawn over the DAC, and the hold unit and its shorted twin take
+the places of the replica column's dummies, so the held baseline costs no area.
 
 Operating conditions
 --------------------
@@ -117,10 +124,10 @@ Each figure is marked with where it came from.
   `signoff sim` with `--schematic` and no mismatch samples).
 - **model**: the Python model of the pixel (`loipix/model.py`), with its parameters measured by
   the model bench of the same sign-off run at each corner, and the 1000-pixel matrix of
-  `make matrix` at typical.
+  `make matrix` at typical (its noise hits at every corner).
 
-VTH is set once, for the extracted gain, so the schematic run misses `threshold_middle`
-(its threshold sits 0.46 steps from the middle); that row is judged on the extracted pixel.
+IB_TH is set once, at 13.5 nA, for the extracted pixel at typical, so `threshold_middle` is
+judged on the extracted pixel and the schematic's figure is given for comparison.
 The model's gain, ENC and discharge current are its own parameters and repeat their benches.
 Its arrival time and ToT linearity are predictions, and its `baseline_shift` is the leakage's
 part alone, from 0 to 10 pA at the corner's temperature, while the bench also moves the
@@ -197,92 +204,92 @@ Specification
      - >= 40 and <= 90
      - uV/e-
      - extracted
-     - 54.56
-     - 50.78
-     - 59.66
+     - 54
+     - 50.26
+     - 59.08
    * -
      -
      -
      - schematic
-     - 64.61
-     - 59.39
-     - 71.42
+     - 64.47
+     - 59.25
+     - 71.28
    * -
      -
      -
      - model
-     - 54.87
-     - 50.82
-     - 60
+     - 54.33
+     - 50.32
+     - 59.43
    * - `enc`
      - <= 40
      - e- rms
      - extracted
-     - 33.92
-     - 32.84
-     - 36.1
+     - 33.71
+     - 32.67
+     - 35.83
    * -
      -
      -
      - schematic
-     - 29.9
-     - 29.05
-     - 31.87
+     - 29.84
+     - 29
+     - 31.8
    * -
      -
      -
      - model
-     - 33.73
-     - 32.81
-     - 35.9
+     - 33.51
+     - 32.63
+     - 35.62
    * - `enc_stretch`
      - <= 25, stretch
      - e- rms
      - extracted
-     - 33.92
+     - 33.71
      -
      -
    * -
      -
      -
      - schematic
-     - 29.9
+     - 29.84
      -
      -
    * - `phase_margin`
      - >= 50
      - deg
      - extracted run, block schematic
-     - 81.73
-     - 81.9
-     - 81.95
+     - 81.6
+     - 81.79
+     - 82.05
    * -
      -
      -
      - schematic
-     - 81.73
-     - 81.9
-     - 81.95
+     - 81.6
+     - 81.79
+     - 82.05
    * - `startup`
      - <= 1000
      - us
      - extracted
-     - 216.2
-     - 259.4
-     - 164.2
+     - 329.2
+     - 373.7
+     - 288.7
    * -
      -
      -
      - schematic
-     - 185.7
-     - 229.7
-     - 148.4
+     - 311
+     - 353.9
+     - 263.2
    * - `baseline_shift`
      - <= 15
      - mV
      - extracted
      - 3.365
-     - 3.428
+     - 3.427
      - 3.28
    * -
      -
@@ -290,166 +297,201 @@ Specification
      - schematic
      - 3.36
      - 3.427
-     - 3.274
+     - 3.275
    * -
      -
      -
      - model
      - 2.791
      - 2.586
-     - 3.133
+     - 3.125
    * - `arrival_time`
      - <= 500
      - ns
      - extracted
-     - 117.8
-     - 118.5
-     - 102.3
+     - 118.7
+     - 110.9
+     - 129.1
    * -
      -
      -
      - schematic
-     - 64.73
-     - 64.85
-     - 57.74
+     - 64.3
+     - 59.86
+     - 71.36
    * -
      -
      -
      - model
-     - 105.6
-     - 106.3
-     - 93.7
+     - 106.6
+     - 100.3
+     - 116.3
    * - `tot_linearity`
      - <= 5
      - % FS
      - extracted
-     - 3.972
+     - 3.836
      -
      -
    * -
      -
      -
      - schematic
-     - 3.524
+     - 3.463
      -
      -
    * -
      -
      -
      - model
-     - 3.591
-     - 3.687
-     - 2.753
+     - 3.438
+     - 3.333
+     - 3.669
    * - `power`
      - <= 1.4
      - uW
      - extracted
-     - 1.056
+     - 1.088
      -
      -
    * -
      -
      -
      - schematic
-     - 1.038
+     - 1.07
      -
      -
    * - `threshold_dispersion`
      - <= 60
      - e- rms
      - extracted
-     - 29.3
+     - 29.2
      -
      -
    * -
      -
      -
      - model
-     - 25.65
+     - 26.84
      -
      -
    * - `threshold_dispersion_stretch`
      - <= 35, stretch
      - e- rms
      - extracted
-     - 29.3
+     - 29.2
      -
      -
    * -
      -
      -
      - model
-     - 25.65
+     - 26.84
      -
      -
    * - `threshold_dispersion_untrimmed`
      - reported, stretch
      - e- rms
      - extracted
-     - 122.9
+     - 85.48
      -
      -
    * -
      -
      -
      - model
-     - 119.2
+     - 82.9
      -
      -
    * - `model_tot`
      - <= 10
      - %
      - extracted run, block schematic
-     - 1.4
-     - 2.09
-     - 2.01
+     - 3.42
+     - 2.59
+     - 3.7
    * -
      -
      -
      - schematic
-     - 2.65
-     - 3.01
-     - 1.3
+     - 1.25
+     - 1.06
+     - 1.71
    * - `threshold_middle`
      - <= 0.25
      - trim steps
      - extracted
-     - 0.07191
+     - 0.1614
      -
      -
    * -
      -
      -
      - schematic
-     - 0.4564
+     - 0.5864
      -
      -
    * - `threshold_margin_300e`
      - >= 30
      - e-
      - extracted
-     - 52.34
-     - 33.59
-     - 139.8
+     - 67.97
+     - 92.97
+     - 46.09
    * -
      -
      -
      - schematic
-     - 94.53
+     - 102.3
+     - 125.8
      - 78.91
-     - 163.3
    * - `pulse_static_agreement`
      - <= 1
      - trim steps
      - extracted
-     - 0.26
+     - 0.3245
      -
      -
    * -
      -
      -
      - schematic
-     - 0.2079
+     - 0.2536
+     -
+     -
+   * - `threshold_held`
+     - >= 128 and <= 208
+     - e-
+     - extracted
+     - 168.2
+     - 150.8
+     - 178.5
+   * -
+     -
+     -
+     - schematic
+     - 145.5
+     - 129.7
+     - 158.1
+   * - `noise_hits`
+     - <= 0
+     - count
+     - extracted
+     - 0
+     - 0
+     - 0
+   * - `noise_transient_match`
+     - <= 10
+     - %
+     - extracted
+     - 0.0846
+     - 0.0811
+     - 0.539
+   * - `noise_hit_model`
+     - >= 0.5 and <= 2
+     - ratio
+     - extracted
+     - 0.8905
      -
      -
    * - `discharge_current`
@@ -458,35 +500,35 @@ Specification
      - extracted run, block schematic
      - 97.77
      - 96.1
-     - 99.48
+     - 99.71
    * -
      -
      -
      - schematic
      - 97.77
      - 96.1
-     - 99.48
+     - 99.71
    * -
      -
      -
      - model
      - 97.77
      - 96.1
-     - 99.48
+     - 99.71
    * - `replica_loop_margin`
      - >= 60
      - deg
      - extracted run, block schematic
-     - 80.77
-     - 81.01
-     - 87.44
+     - 79.95
+     - 80.22
+     - 87.15
    * -
      -
      -
      - schematic
-     - 80.77
-     - 81.01
-     - 87.44
+     - 79.95
+     - 80.22
+     - 87.15
    * - `function_trimmed`
      - <= 0
      - count
@@ -498,14 +540,14 @@ Specification
      - >= 184 and <= 216
      - e-
      - extracted
-     - 196
+     - 196.8
      -
      -
    * -
      -
      -
      - model
-     - 199.3
+     - 201.2
      -
      -
 
@@ -515,7 +557,10 @@ Open rows
 ---------
 
 These rows are printed by the sign-off and listed in `signoff/pending`, with the reason for
-each.
+each. The DAC's `dac_dnl` (its own configuration, `signoff/loipix_dac.toml`) now runs over 30
+mismatch samples. On the schematic its worst sample reads 0.34 LSB against the 0.1 LSB limit,
+with a sigma of 0.08 LSB, which is what the mismatch of the 0.15/10 um PMOS units (about 4.5 %
+a unit) predicts.
 
 .. begin generated: pending
 .. generated by scripts/datasheet.py
@@ -527,9 +572,57 @@ each.
    * - Item
      - Reason and best figure
    * - `stretch_enc`
-     - the ENC stretch goal is missed: 33.9 e- rms at typical on the extracted pixel against 25 e-; Mf contributes about kT/Cf, half of the output noise power, so the goal needs a larger Cf or a shaper, which this architecture does not have
+     - the ENC stretch goal is missed: 33.7 e- rms at typical on the extracted pixel (sign-off run) against 25 e-. Mf puts kT/C_fb at OUT and the gain is q(1 - d)/C_fb, so Mf alone gives sqrt(kT C_fb)/(q(1 - d)) = 23.8 e- (C_fb 2.5 fF with 0.37 fF of IN-OUT wiring, d = 0.15), which grows with Cf. The rest is about 24 e- (input pair 13 % of the power, folding sinks 15 %, load mirror 9.5 %, PMOS bias and cascodes 9 %). The goal needs the wiring near 0.1 fF and d near 0.08 (Mf 20.6 e-) and the rest under about 14 e-, which is not done in this release
+   * - `loipix_dac:spec:dac_dnl`
+     - the unit mismatch (0.15/10 um PMOS units, about 4.5 % each) gives 0.08 LSB rms a step; the worst of 30 samples reads 0.26 LSB on the extracted DAC (0.34 LSB on the schematic) against 0.1 LSB, 13 samples lie above it, and every sample within 0.1 LSB needs about 7 times the unit area; the trimmed dispersion, which includes this mismatch, meets its row
 
 .. end generated: pending
+
+Threshold and held baseline
+---------------------------
+
+Xmh is one unit of Mf with its drain on OUT, its gate on VGF and its source on BL, and Xcbl
+(218 fF) holds BL to VSS. While OUT is above BL, Xmh saturates at Isat as Mf does, so BL rises
+at most Isat/C_BL, about 0.46 mV/us. A 6 us ToT lifts it by about 2.5 mV. When OUT falls below
+BL, OUT becomes the source of Xmh, and BL follows it down at once. Near rest Xmh is a resistor
+of UT/Isat, so BL tracks OUT with a time constant C_BL UT/Isat of about 56 us. OUT's slow drift
+with leakage, temperature and the amplifier's offset reaches BL too and no longer moves the
+threshold.
+
+The threshold is a current. IB_TH is pulled out of a PMOS diode (Xmtb) in `loipix_dac`, and
+Xmt copies it 1:1 into TA, where the DAC's units also land. The two take the rows of the DAC
+array that held dummies. OUT must rise over BL until the preamplifier's pair makes up the
+difference of its load currents, dI = IB_TH + (2 code - 7) IB_DAC, which takes about
+
+    Vth = 2 n UT atanh(dI / Itail)
+
+At code 3 dI is 10 nA. Vth grows with temperature as the gain does, so the threshold in
+electrons holds over the corners. With the former fixed VTH the static threshold at code 3
+read 141, 167 and 44 e- at typical, slow_cold and fast_hot (model bench, extracted). The row
+`threshold_held` now asks for the mean static threshold of codes 3 and 4 within 40 e- of its
+typical 168 e- at every corner, and `threshold_margin_300e` keeps 300 e- above both middle
+codes. The untrimmed spread is smaller too, because the amplifier's offset no longer enters the
+threshold (row `threshold_dispersion_untrimmed`, against 122.9 e- rms with VTH).
+
+The static threshold is measured with a slow ramp of VBL, which OUT follows while BL lags
+behind. The threshold is OUT - BL at the rising HIT edge. The threshold, trim and model benches
+all read it this way.
+
+The held baseline costs the following.
+
+- Area: none. The hold unit and its twin replace dummies, and Xcbl sits over the DAC.
+- Power: about 33 nW for IB_TH and its copy (row `power`).
+- Start-up: the startup bench now waits for BL as well as OUT to settle within 5 mV, and BL
+  settles more slowly than OUT (row `startup`, against 216 us at typical before).
+- ENC: unchanged, because BL drives only a gate.
+- Pile-up: each hit lifts BL, and BL settles back with its 56 us time constant. A train of the
+  ten charges of the tot bench, 8 us apart, lifts BL by about UT D/(1 - D) at a duty cycle D,
+  and shortens ToT at 3000 e- by 6.5 % (tot bench, `train_tot_3000e_change_pct`, schematic).
+  The tot bench therefore runs each charge from a settled pixel for `tot_linearity` and prints
+  the train's figures beside it. At a tracker's occupancy, a duty cycle of 1e-3 to 1e-2, the
+  lift stays under 0.3 mV (5 e-).
+- Coupling: the extracted netlist has about 6 fF from OUT to BL, so 2.6 % of a pulse appears
+  on BL at once, and about 0.2 fF each from TA and TB. HIT has no coupling to BL.
 
 Pixel model
 -----------
@@ -540,10 +633,10 @@ through Mf's channel resistance, and a large one a fixed charge Qfull while Mf s
 
     V0 = q (Q - Qloss(Q)) / Cf,   Qloss(Q) = Qfull (1 - exp(-s Q / Qfull))
 
-OUT rises as a single pole of time constant tau towards V0 and crosses the threshold Vt at
-tau ln(V0 / (V0 - Vt)). From its peak it falls through Mf, which sinks Isat (1 - exp(-V/UT))
-at V above the point where it carries the leakage, so it reaches the release level Vr = Vt - Vh
-after
+OUT rises as a single pole of time constant tau towards V0 and crosses the threshold Vt over
+BL at tau ln(V0 / (V0 - Vt)). The model holds BL at OUT's rest level through the pulse. From
+its peak OUT falls through Mf, which sinks Isat (1 - exp(-V/UT)) at V above the point where it
+carries the leakage, so it reaches the release level Vr = Vt - Vh after
 
     t = Cf / (Isat - Ileak) [V0 - Vr + UT ln((1 - exp(-V0/UT)) / (1 - exp(-Vr/UT)))]
 
@@ -555,8 +648,12 @@ Q with the probability of a Gaussian of rms ENC about its threshold.
 The model bench (`benches/model.py`) measures every parameter at the corner in hand, in three
 short runs. The extracted pixel gives Cf from its transimpedance at 20 kHz, the output noise
 from .noise (1 kHz to 100 MHz), two pulses of 1000 and 200 e- for the gain, s, Qfull, tau and
-the two delays, and VTH ramps at 0.5 mV/us for the static threshold and the hysteresis. The
-feedback block's schematic gives Isat with OUT 150 mV above IN. A third run puts 1500 e- on the
+the two delays, and a ramp of VBL up and down for the static threshold and the hysteresis.
+Near the threshold BL rises at 0.08 to 0.1 mV/us, so a ramp slower than that would never trip.
+VBL therefore rises 4 mV quickly and then at 0.15 mV/us, so that OUT - BL crosses the
+threshold at about 0.05 mV/us, and then falls at 0.1 mV/us for the release. The rising delay
+also gives the discriminator's bandwidth for noise hits (Noise below). The feedback block's
+schematic gives Isat with OUT 150 mV above IN. A third run puts 1500 e- on the
 extracted pixel, and the model's ToT is compared with it (the row `model_tot`).
 
 .. begin generated: model
@@ -573,34 +670,34 @@ extracted pixel, and the model's ToT is compared with it (the row `model_tot`).
      - fast_hot
    * - Cf, OUT to IN at 20 kHz
      - fF
-     - 2.502
-     - 2.696
-     - 2.31
+     - 2.523
+     - 2.718
+     - 2.329
    * - Isat, feedback block
      - pA
      - 97.77
      - 96.1
-     - 99.48
+     - 99.71
    * - gain at 1000 e-
      - uV/e-
-     - 54.87
-     - 50.82
-     - 60
+     - 54.33
+     - 50.32
+     - 59.43
    * - charge lost before the peak at 1000 e-
      - e-
-     - 143
-     - 144.7
-     - 134.9
+     - 144.3
+     - 146.2
+     - 136
    * - charge to peak
      - ns
-     - 317.9
-     - 312.6
-     - 351.8
+     - 342.5
+     - 332.6
+     - 352.1
    * - rise time constant
      - ns
-     - 73.73
-     - 71.13
-     - 78.12
+     - 77.01
+     - 74.21
+     - 81.72
    * - OUT at rest
      - mV
      - 400.7
@@ -610,67 +707,67 @@ extracted pixel, and the model's ToT is compared with it (the row `model_tot`).
      - mV
      - 2.791
      - 2.586
-     - 3.133
+     - 3.125
    * - static threshold, code 3
      - e-
-     - 141.2
-     - 167.2
-     - 44.4
+     - 113.5
+     - 101.9
+     - 115.2
    * - hysteresis
      - mV
-     - 1.228
-     - 0.883
-     - 2.205
+     - 0.662
+     - 0.348
+     - 1.911
    * - rising delay
      - ns
-     - 94.3
-     - 93.3
-     - 90.2
+     - 97.3
+     - 92.3
+     - 106.3
    * - falling delay
      - ns
-     - 354.1
-     - 359.1
-     - 165.8
+     - 388.5
+     - 403.6
+     - 324.2
    * - ENC
      - e- rms
-     - 33.73
-     - 32.81
-     - 35.9
+     - 33.51
+     - 32.63
+     - 35.62
    * - ToA at 1000 e-, model
      - ns
-     - 105.6
-     - 106.3
-     - 93.7
+     - 106.6
+     - 100.3
+     - 116.3
    * - ToT at 1000 e-, transistors
      - ns
-     - 2750
-     - 2575
-     - 4875
+     - 2806
+     - 2864
+     - 3158
    * - ToT at 1000 e-, model
      - ns
-     - 2735
-     - 2546
-     - 5040
+     - 2924
+     - 2968
+     - 3303
    * - ToT at 1500 e-, transistors
      - ns
-     - 3600
-     - 3436
-     - 5814
+     - 3615
+     - 3682
+     - 4047
    * - ToT at 1500 e-, model
      - ns
-     - 3549
-     - 3364
-     - 5931
+     - 3738
+     - 3777
+     - 4197
    * - model error at 1500 e-
      - %
-     - 1.4
-     - 2.09
-     - 2.01
+     - 3.42
+     - 2.59
+     - 3.7
    * - ToT linearity, 300 to 3000 e-, model
      - % FS
-     - 3.591
-     - 3.687
-     - 2.753
+     - 3.438
+     - 3.333
+     - 3.669
 
 .. end generated: model
 
@@ -691,49 +788,49 @@ trim code 3).
      - Model error (%)
    * - typical
      - 300
-     - 15.84
-     - 15.90
+     - 15.67
+     - 15.73
      - +0.4
    * - typical
      - 1000
-     - 54.60
-     - 54.87
-     - +0.5
+     - 54.00
+     - 54.33
+     - +0.6
    * - typical
      - 3000
-     - 171.58
-     - 174.75
-     - +1.8
+     - 170.07
+     - 173.24
+     - +1.9
    * - slow_cold
      - 300
-     - 14.79
-     - 14.70
-     - -0.6
+     - 14.55
+     - 14.66
+     - +0.8
    * - slow_cold
      - 1000
-     - 50.79
-     - 50.82
+     - 50.27
+     - 50.32
      - +0.1
    * - slow_cold
      - 3000
-     - 158.97
-     - 162.25
-     - +2.1
+     - 157.65
+     - 159.38
+     - +1.1
    * - fast_hot
      - 300
-     - 17.38
-     - 17.42
-     - +0.2
-   * - fast_hot
-     - 1000
-     - 59.78
-     - 60.00
+     - 17.15
+     - 17.22
      - +0.4
    * - fast_hot
+     - 1000
+     - 59.07
+     - 59.43
+     - +0.6
+   * - fast_hot
      - 3000
-     - 187.80
-     - 190.48
-     - +1.4
+     - 186.23
+     - 189.07
+     - +1.5
 
 .. end generated: peaks
 
@@ -745,7 +842,8 @@ of the sign-off's trim bench (untrimmed threshold, trim step, offset of the puls
 from the static one, and gain), trims each with the routine of the trim bench, and fits the
 s-curve of every pixel before and after trim. Mf's own mismatch is not in the matrix, because
 the mismatch run measures thresholds and gain only, so the ToT spread below is that of the
-thresholds and gains alone.
+thresholds and gains alone. The matrix also gives every pixel's noise-hit rate at each corner
+(Noise below).
 
 .. begin generated: matrix
 .. generated by scripts/datasheet.py
@@ -757,35 +855,35 @@ thresholds and gains alone.
    * - Figure
      - Matrix
    * - static threshold before trim, rms (e-)
-     - 119.2
+     - 82.9
    * - static threshold after trim, mean (e-)
-     - 190.1
+     - 177
    * - static threshold after trim, rms (e-)
-     - 25.65
+     - 26.84
    * - pulse threshold after trim, mean (e-)
-     - 199.3
+     - 201.2
    * - s-curve threshold before trim, rms (e-)
-     - 102.9
+     - 77.58
    * - pixels whose scan before trim holds no full s-curve
-     - 83
+     - 32
    * - s-curve threshold after trim, rms (e-)
-     - 24.9
+     - 23.78
    * - s-curve noise after trim, mean (e- rms)
-     - 33.45
+     - 33.32
    * - pixels outside the trim range
-     - 12
+     - 1
    * - largest distance of a sample's threshold from its code line (e-)
-     - 17.12
-   * - ToT at 300 e-, mean and rms over 998 pixels (ns)
-     - 965 +- 141
+     - 15.41
+   * - ToT at 300 e-, mean and rms over 1000 pixels (ns)
+     - 1043 +- 153
    * - ToT at 1200 e-, mean and rms over 1000 pixels (ns)
-     - 2809 +- 129
+     - 2889 +- 143
    * - ToT at 2100 e-, mean and rms over 1000 pixels (ns)
-     - 4244 +- 138
+     - 4324 +- 160
    * - ToT at 3000 e-, mean and rms over 1000 pixels (ns)
-     - 5677 +- 149
+     - 5756 +- 180
 
-The matrix's rms threshold after trim is 25.6 e-, against 29.3 e- over the 30 transistor samples of the same run, a ratio of 0.88.
+The matrix's rms threshold after trim is 26.8 e-, against 29.2 e- over the 30 transistor samples of the same run, a ratio of 0.92.
 
 .. end generated: matrix
 
@@ -799,9 +897,10 @@ Noise
 -----
 
 ENC is the integral of the output noise density from 1 kHz to 100 MHz (.noise, with the
-leakage's shot noise), divided by the gain of a 1000 e- pulse. ngspice has no noise in
-transient, so ENC is an estimate from .noise. The five largest devices at each corner, as
-shares of the output noise power, are:
+leakage's shot noise), divided by the gain of a 1000 e- pulse. ngspice's devices make no noise
+in a transient, so the ENC comes from .noise, and the noise-hit benches below put the noise
+back into a transient. The five largest devices at each corner, as shares of the output noise
+power, are:
 
 .. begin generated: noise
 .. generated by scripts/datasheet.py
@@ -814,50 +913,50 @@ shares of the output noise power, are:
      - Device (drain, gate, source, bulk)
      - Share (%)
    * - typical
-     - x171 (out, xfb_xcore_vgf, IN, VSS)
-     - 49.4
+     - x172 (out, xfb_xcore_vgf, IN, VSS)
+     - 50.6
    * - typical
-     - x66 (xcsa_xamp_tail, IN, xcsa_xamp_f2, xcsa_xamp_tail)
-     - 6.5
-   * - typical
-     - x36 (xcsa_xamp_tail, IN, xcsa_xamp_f2, xcsa_xamp_tail)
-     - 6.5
-   * - typical
-     - x79 (VDD, xcsa_xamp_left, xcsa_xamp_p2, VDD)
-     - 4.8
-   * - typical
-     - x7 (VDD, xcsa_xamp_left, xcsa_xamp_p1, VDD)
-     - 4.7
-   * - slow_cold
-     - x171 (out, xfb_xcore_vgf, IN, VSS)
-     - 51.1
-   * - slow_cold
      - x66 (xcsa_xamp_tail, IN, xcsa_xamp_f2, xcsa_xamp_tail)
      - 6.4
-   * - slow_cold
+   * - typical
      - x36 (xcsa_xamp_tail, IN, xcsa_xamp_f2, xcsa_xamp_tail)
      - 6.4
-   * - slow_cold
+   * - typical
      - x79 (VDD, xcsa_xamp_left, xcsa_xamp_p2, VDD)
      - 4.7
-   * - slow_cold
+   * - typical
      - x7 (VDD, xcsa_xamp_left, xcsa_xamp_p1, VDD)
      - 4.5
+   * - slow_cold
+     - x172 (out, xfb_xcore_vgf, IN, VSS)
+     - 52.3
+   * - slow_cold
+     - x66 (xcsa_xamp_tail, IN, xcsa_xamp_f2, xcsa_xamp_tail)
+     - 6.3
+   * - slow_cold
+     - x36 (xcsa_xamp_tail, IN, xcsa_xamp_f2, xcsa_xamp_tail)
+     - 6.3
+   * - slow_cold
+     - x79 (VDD, xcsa_xamp_left, xcsa_xamp_p2, VDD)
+     - 4.5
+   * - slow_cold
+     - x7 (VDD, xcsa_xamp_left, xcsa_xamp_p1, VDD)
+     - 4.4
    * - fast_hot
-     - x171 (out, xfb_xcore_vgf, IN, VSS)
-     - 47.4
+     - x172 (out, xfb_xcore_vgf, IN, VSS)
+     - 48.7
    * - fast_hot
      - x66 (xcsa_xamp_tail, IN, xcsa_xamp_f2, xcsa_xamp_tail)
-     - 6.5
+     - 6.3
    * - fast_hot
      - x36 (xcsa_xamp_tail, IN, xcsa_xamp_f2, xcsa_xamp_tail)
-     - 6.5
+     - 6.3
    * - fast_hot
      - x79 (VDD, xcsa_xamp_left, xcsa_xamp_p2, VDD)
-     - 4.7
+     - 4.5
    * - fast_hot
      - x7 (VDD, xcsa_xamp_left, xcsa_xamp_p1, VDD)
-     - 4.5
+     - 4.4
 
 .. end generated: noise
 
@@ -866,8 +965,95 @@ the two halves of the input device on IN, and x7 and x79 are the PMOS load mirro
 folded branches (Xload1 and Xload2).
 
 Mf at its operating point is a resistor of UT/Isat, about 260 MOhm, whose pole sits inside the
-band, so it gives about kT/Cf at the output whatever Isat is. It makes about half of the noise
-power, which is why the 25 e- stretch goal is out of reach without a shaper or a larger Cf.
+band, so it puts kT/C_fb at OUT whatever Isat is. C_fb is Cf with the 0.37 fF of IN-OUT wiring,
+2.5 fF, and Mf gives 1.30 mV rms at typical (sign-off run, extracted), about half of the
+output noise power. The gain is q(1 - d)/C_fb, where d = 0.15 is the share of the charge that
+Mf removes before the peak, so Mf alone is worth
+
+    ENC_Mf = sqrt(kT C_fb) / (q (1 - d))
+
+which is 23.7 e- at 27 C (23.8 e- from Mf's share of the output noise over the extracted
+gain). This grows with Cf, so a larger Cf moves the 25 e- stretch goal further away. The rest
+of the 33.9 e- (sign-off run, extracted, typical) is 24.1 e- in quadrature. The input pair makes
+13 % of the output noise power, the twenty folding-sink fingers 15 %, the load mirror 9.5 % and
+three PMOS bias or cascode devices 9 %. The goal needs the IN-OUT wiring near 0.1 fF and d near
+0.08, where Mf gives 20.6 e-, and the rest under about 14 e-, half of its power. The sinks and
+the load mirror, which together make more noise than the input pair, are the first levers.
+This work is not in this release, and `stretch_enc` stays open.
+
+Noise hits
+~~~~~~~~~~
+
+The noise bench `noise_hits` puts the pixel's noise back into a transient. Two seeded trrandom
+currents are sized from the pixel's own .noise run. One into IN carries Mf and the leakage's
+shot noise, and one into VBL carries the rest, which reaches OUT through the amplifier's noise
+gain as the input pair's noise does. Both hold each value for 40 ns, and each is sized so that
+the run's OUT noise over its window matches its part of the .noise integral. The row
+`noise_transient_match` holds the whole within 10 %. The sources start 1 us into the run,
+because a value at time zero would enter the operating point as a DC current, and the first
+window opens at 70 us, because the current into VBL also moves the replica's sources and the
+replica loop takes about 60 us to settle to it. The nominal pixel then idles for 60 us at
+code 3 and 60 us at code 4, and every rising HIT edge counts (row `noise_hits`, none allowed at
+any corner). The window catches a threshold within about 3 ENC of the baseline, where one hit
+is expected (0.7 MHz x exp(-9/2) x 120 us).
+
+The model gives the noise-hit rate by Rice's formula,
+
+    rate = nu0 exp(-Qth^2 / (2 ENC_d^2))
+
+where ENC_d and nu0 are the rms and the rate of upward zero crossings of OUT's noise as the
+discriminator sees it. The discriminator is taken as one pole whose lag behind a ramp is its
+rising delay, measured on a pulse that clears the threshold by about one ENC (the model bench's
+200 e- pulse, the `noise_rate` bench's 80 e- pulse at its lowered threshold). The decision stage does not
+answer excursions much shorter than that, and the small-signal transfer of the preamplifier,
+which stays flat to about 6 MHz, overstates the rate (Design failures, "Noise-hit rate
+through the preamplifier's bandwidth"). The bench `noise_rate` lowers IB_TH at code 3 until its
+window holds tens of hits and compares the count with the model at the static threshold and
+rising delay of the same run (row `noise_hit_model`, a ratio of 0.5 to 2, typical).
+Rice's formula and the one-pole discriminator are the model's; the count comes from the
+extracted pixel with the two seeded sources.
+
+The matrix applies the model to its 1000 trimmed pixels at every corner:
+
+.. begin generated: noise_hits
+.. generated by scripts/datasheet.py
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 16 14 12 16 16
+
+   * - Corner
+     - ENC, extracted (e- rms)
+     - ENC through the discriminator, mean (e- rms)
+     - Static threshold, mean (e-)
+     - nu0 (kHz)
+     - Noise hits, mean (Hz)
+     - Pixels above 1 Hz (%)
+   * - typical
+     - 33.71
+     - 25.64
+     - 177
+     - 582.8
+     - 0.996
+     - 4.4
+   * - slow_cold
+     - 32.67
+     - 25.49
+     - 158.9
+     - 619.2
+     - 5.77
+     - 15.6
+   * - fast_hot
+     - 35.83
+     - 27.17
+     - 179.7
+     - 517.9
+     - 1.85
+     - 7
+
+The 1000 pixels are trimmed to a pulse threshold of 200 e- at typical. Noise hits follow Rice's formula with the corner's nu0 and ENC, both through the discriminator's bandwidth. A pixel's trimmed threshold and gain are taken from the typical samples to another corner by that corner's nominal static threshold and gain over the typical ones, since the mismatch run covers the typical corner only.
+
+.. end generated: noise_hits
 
 Plots
 -----

@@ -254,3 +254,91 @@ extracted pixel with the feedback block's schematic for Isat, unless a row says 
        its floor.
      - Own rows `function_trimmed` (0 errors in 30 samples), `threshold_margin_300e` (33.6 e-
        at slow_cold) and `trimmed_threshold_centre`.
+
+Review of the drawn pixel
+-------------------------
+
+G1 to G7 come from the review of the drawn pixel after the layout, model and datasheet work: a
+CI run from a clean clone, the netlists, the per-device noise densities, the trim check
+waveforms of the 30 samples, and two runs of the extracted pixel with Mf's channel noise
+injected at IN as a seeded random current (5 ns steps, sized to 4kT gds of Mf). Each finding
+was checked by a run or by arithmetic with the kit's mismatch coefficients, and no limit was
+eased. Figures in the failing case are from the design before the fixes, on the extracted
+pixel unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With one VTH the static threshold at code 3 was 141, 167 and 44 e- at typical,
+       slow_cold and fast_hot (model bench), against 36 e- rms of ENC at fast_hot. There 10 pA
+       through Mf lifted the baseline by 3.1 mV and the discriminator added about 2 mV, and
+       each mV is 17 to 20 e- with the MIM Cf. With Mf's noise injected, the pixel fired 6
+       times in 200 us with no charge at fast_hot and code 3 (HIT high 5.8 % of the time), and
+       never at typical. The sign-off's transients carry no noise, so every row passed.
+     - serious
+     - The discriminator compares OUT with BL, a held copy of OUT (Xmh and Xcbl), and the
+       threshold over BL is set by a current, IB_TH, copied into TA. The threshold then grows
+       with UT as the gain does. Mean static threshold of codes 3 and 4: 168.2, 150.8 and
+       178.5 e- (`signoff sim signoff/loipix.toml threshold`).
+     - Own rows `threshold_held` (within 40 e- of the typical 168 e- at every corner),
+       `noise_hits` (no hit in a noise-carrying idle run at codes 3 and 4, every corner),
+       `noise_transient_match` and `noise_hit_model`.
+   * - G2
+     - The datasheet and the pending row said that the 25 e- ENC goal needs a larger Cf. Mf
+       puts kT/C_fb at OUT and the gain is q(1 - d)/C_fb, so Mf alone gives
+       sqrt(kT C_fb)/(q(1 - d)) = 23.8 e- (C_fb 2.5 fF with 0.37 fF of IN-OUT wiring,
+       d = 0.15), which grows with Cf. The rest is 24.1 e-.
+     - serious
+     - The text is corrected in the datasheet (Noise) and in the pending row, with the floor:
+       wiring near 0.1 fF and d near 0.08 give 20.6 e- from Mf, and the rest must fall under
+       about 14 e-. The ENC work itself is not in this release.
+     - `stretch_enc` stays in `signoff/pending` with the corrected analysis.
+   * - G3
+     - Mf's source is IN, at VBL plus the amplifier's offset, while the replica's sources sit
+       at VBL, so Isat goes as exp(-Vos/UT). With Mf's own mismatch, ToT at 3000 e- over the
+       30 trimmed samples is 6.01 +- 1.24 us (20.7 % rms, 3.57 to 9.45 us, read from the trim
+       check waveforms), while the matrix gives +- 149 ns because it leaves Mf's mismatch out.
+     - serious
+     - Not in this release. The ToT spread of every trimmed sample is the next work.
+     - None yet. The matrix says that it leaves the Isat spread out (M4).
+   * - G4
+     - IB_FB, IB_DAC and now IB_TH leave through PMOS diodes on VDD, and the replica returns
+       1 nA a pixel into VBL. In an array these become shared lines. Each mV of local VDD drop
+       moves Isat by about 2.5 % in weak inversion, and a 512-pixel column returns about
+       0.5 uA through its VBL line.
+     - major, for the array
+     - Not in this release. The column bias generator is later work. With the held baseline
+       a VBL drop along the column no longer moves OUT against a threshold reference, since
+       OUT and BL both follow VBL.
+     - None yet.
+   * - G5
+     - The 100 nA folding branch is (Is1 + Is2 - Itail)/2, with the tail copied 1:30 through a
+       0.3 um2 PMOS unit and the sinks 1:10 from a 0.6 um2 NMOS. With the kit's mismatch
+       coefficients the branch has a sigma of about 25 to 29 nA, 3.4 to 4 sigma from zero, so
+       about 1e-4 to 1e-3 of pixels would sit with OUT stuck (estimate). A 30-sample run
+       cannot see it, and a stuck pixel with no mask floods the readout.
+     - serious
+     - Not in this release. Tail and sinks from one reference, or larger references, would
+       hold the branch at 4.5 sigma.
+     - None yet.
+   * - G6
+     - `dac_dnl` ran without mismatch and read 1.3e-5 LSB, so it could not fail. The unit
+       mismatch gives about 0.09 LSB at the middle step (estimate).
+     - minor
+     - `dac_dnl` runs over 30 mismatch samples.
+     - `dac_dnl`: 0.34 LSB in the worst sample on the schematic (sigma 0.08 LSB), against
+       0.1 LSB, as the unit mismatch predicts. The row is listed in `signoff/pending`.
+   * - G7
+     - CI took 1599 s of its 30 minutes, and the trim bench made about 62 % of its CPU time
+       (30 samples of 200 to 300 s each).
+     - minor
+     - The trim bench's check runs inside the search's ngspice run, and the tot bench's ten
+       single pulses share one ngspice run.
+     - The CI time, printed at the end of `.ci/run`.

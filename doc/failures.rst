@@ -250,3 +250,108 @@ with the patch applied (IB_DAC still at 3.2 nA) and the pixel redrawn reads Cf 4
 instead of 54.9 uV/e-, ENC 42.7 instead of 33.7 e-, a static threshold of 237 instead of
 144 e- at code 3 and a ToT linearity of 7.7 instead of 3.6 %, and still agrees with the
 transistors on ToT at 1500 e- within 1.9 %.
+
+Threshold falls into the noise at fast_hot
+------------------------------------------
+
+With one VTH for every corner, the static threshold of the nominal pixel at code 3 was 141 e-
+at typical, 167 e- at slow_cold and 44 e- at fast_hot (model bench of the sign-off run,
+extracted). At fast_hot 10 pA through Mf lifts the baseline by 3.1 mV, and the discriminator
+shifts by about 2 mV more. Each mV at OUT is 17 to 20 e- with the MIM Cf, so the code 3
+threshold fell to 44 e-, 1.2 ENC. The sign-off's transients carry no noise, so every row still
+passed.
+
+The threshold is now referenced to the pixel's own baseline and set by a current. The
+discriminator compares OUT with BL, which Xmh (one unit of Mf on VGF) charges from OUT into
+the 218 fF of Xcbl, and IB_TH is copied into TA, so the threshold is about
+2 n UT atanh(dI/Itail) over BL and grows with UT as the gain does. The first attempt, on the
+schematic with IB_TH at 17.5 nA, put the mean static threshold of codes 3 and 4 at 185.6, 165.1
+and 207.0 e- at typical, slow_cold and fast_hot, so it met the new row `threshold_held` at once.
+With IB_TH at 13.5 nA, `signoff sim signoff/loipix.toml threshold --corner C` on the extracted
+pixel reads 168.2, 150.8 and 178.5 e-, the pulse thresholds of codes 3 and 4 are 143.0 and
+232.0 e- at typical, 127.3 and 207.0 e- at slow_cold and 146.1 and 253.9 e- at fast_hot, the
+300 e- margin is 68.0, 93.0 and 46.1 e-, and `threshold_middle` reads 0.16 steps at typical.
+The hits bench gives no error at any corner. Over the 30 trim samples of the sign-off run
+(extracted) the untrimmed spread is 85.5 e- rms, against 122.9 e- with VTH, because the
+amplifier's offset no longer enters the threshold, and the trimmed spread is 29.2 e- rms.
+
+The change costs no area, about 33 nW of supply, and start-up time, because the startup bench
+now waits for BL as well. Start-up at typical on the extracted pixel went from 216 to 329 us
+(startup bench, 289 to 374 us over the corners in the sign-off run). A train of pulses lifts BL by its duty cycle, and the tot bench's train of ten
+charges 8 us apart shortened ToT at 3000 e- by 6.5 % (schematic). The tot bench now runs each
+charge from a settled pixel, which gives a ToT linearity of 3.77 % (schematic, typical), and
+prints the train's figures beside it.
+
+Noise-hit rate through the preamplifier's bandwidth
+---------------------------------------------------
+
+The model of the noise-hit rate took three attempts, each checked against the `noise_rate`
+bench on the extracted pixel at typical (row `noise_hit_model`, model over count within a
+factor of 2).
+
+1. nu0 through the preamplifier's small-signal transfer, whose magnitude of v(ta) - v(tb)
+   over v(out) is flat to about 6 MHz (nu0 1.1 MHz), with the ENC at OUT. The model gave 3.0
+   times the count at a threshold of 1.1 ENC and 3.1 times at 2 ENC. The decision stage does
+   not answer short excursions: filtering the run's own OUT through a 1 MHz pole gave the 10
+   crossings that HIT counted, where the raw OUT crossed 83 times.
+2. The discriminator as one pole whose lag behind a ramp is its rising delay, with ENC and nu0
+   of OUT's noise through it, and the delay taken on a 1000 e- pulse. That delay is 81 ns at
+   the lowered threshold, the pole sat at 2 MHz, and the model gave 2.26 times the count.
+3. The same pole with the delay taken on a pulse that clears the threshold by about one ENC, as
+   a noise excursion does (80 e- at the lowered threshold, and the model bench's 200 e- pulse
+   for the matrix). The model gives 0.89 times the count in the sign-off run.
+
+Hold of two units left BL short at the operating point
+------------------------------------------------------
+
+The first hold was two units of Mf in series (50 pA into 218 fF). Near rest it tracks OUT with a
+time constant of C_BL UT/Isat, 113 us, and it starts to move only once VGF is up, so at the end
+of the 600 us operating-point transient BL still sat 1.0 mV below OUT at typical (startup bench,
+schematic). Every bench that starts from that point saw a threshold about 16 e- low, and the
+trim samples showed OUT - BL at rest of 0.5 to 1.9 mV. One unit (100 pA, 56 us) settles within
+the transient and brought the start-up from 417 to 310 us on the schematic at typical. The
+price is twice the rise of BL during a hit, 0.46 mV/us, which moved the schematic's ToT
+linearity from 3.62 to 3.77 %.
+
+Pulses 8 us apart lift the held baseline
+----------------------------------------
+
+The tot bench put its ten charges 8 us apart. Each hit lifts BL while OUT is above it, and BL
+comes back with its 56 us time constant, so over the train BL rises by about UT D/(1 - D) for a
+duty cycle D, and ToT at 3000 e- came out 5 to 6.5 % short (schematic, typical). ToT linearity
+read 4.26 % against 3.52 % for the former pixel. The tot bench now runs each charge from the
+operating point and prints the train's figures beside it as the cost in pile-up.
+
+Noise sources in the operating point
+------------------------------------
+
+The first noise runs started the trrandom sources at time zero. Their first values entered the
+operating point as DC currents, which moved OUT by millivolts, and BL settled there. In the
+transient BL then sat 4 to 5 mV above OUT and decayed at 0.03 mV/us, which raised the threshold
+and hid every hit of a low-threshold run (schematic, typical). The sources now start 1 us into
+the run.
+
+Series noise source on VBL and into IN
+--------------------------------------
+
+The series part of the noise was first a current into VBL, with its transfer to OUT read from a
+second .noise run with the VBL input. That transfer came out flat at 1e5 V/A at every
+frequency, while an ac run gives 1e4 V/A rising to 2.3e4 V/A above 250 kHz, so the source was
+sized ten times too small and the run's OUT noise read 25 % low. The transfers now come from ac
+runs. On the extracted pixel the current into VBL also moved the replica's sources, and OUT
+drifted by about 1 mV over the first 60 us, so the first window read 37 to 45 % high. A voltage
+behind 0.01 fF into IN avoids the replica, but the derivative of its steps put power above the
+band that the sizing does not see, and the run read 56 % high or stopped with a time step too
+small, also after a 16 MHz RC ahead of the capacitor. The source is back on VBL, and the first
+window opens at 70 us. With 20 ns steps the run read 5.3 to 5.6 % above the .noise integral at
+the three corners (extracted). The steps are now 40 ns, which halves the run's cost, and the
+sign-off run reads within 0.6 % of it.
+
+Trim samples without an operating point
+---------------------------------------
+
+In the first sign-off run of the new pixel, two of the 30 trim samples stopped with a time
+step too small in the operating-point transient (1 us steps over 600 us), and a third fired at
+the lowest charge of its grid, which then started at the static threshold. The command benches
+now take that transient in 0.5 us steps, which found the operating point of the failed sample in
+5.7 s, and the grid starts 20 e- under the static threshold.

@@ -7,9 +7,11 @@ from layout.kit import GATE_PAD, centre, cut, gate_contact, line_via, pin, rect,
 
 SCHEMATIC = kit.ROOT / "spice" / "loipix_dac.spice"
 
-# Array rows from the bottom up, None being a dummy unit. The bit-2 and bit-1 units sit
-# symmetrically about the middle, next to the reference and the bit-0 unit.
-ROWS = [None, "Xmu3", "Xmu1", "Xmu4", "Xmbp", "Xmu0", "Xmu5", "Xmu2", "Xmu6", None]
+# Array rows from the bottom up. The bit-2 and bit-1 units sit symmetrically about the middle,
+# next to the reference and the bit-0 unit; the threshold pair takes the two end rows, so the
+# outer DAC units keep a neighbour of their own size.
+ROWS = ["Xmtb", "Xmu3", "Xmu1", "Xmu4", "Xmbp", "Xmu0", "Xmu5", "Xmu2", "Xmu6", "Xmt"]
+THRESHOLD = {"Xmtb": ["IB_TH", "IB_TH", "VDD"], "Xmt": ["TA", "IB_TH", "VDD"]}
 INVERTERS = [("Xmi0n", "Xmi0p"), ("Xmi1n", "Xmi1p"), ("Xmi2n", "Xmi2p")]
 
 LINE = 0.20          # Metal2 gate lines
@@ -17,6 +19,7 @@ WIRE = 0.24          # Metal1 gate wires, kept narrow so that M1.e does not appl
 RAIL = 0.90
 COLUMN = 1.50        # inverter column pitch
 ROW = 1.50           # array row pitch
+IB_TH_OFFSET = 0.6   # IB_TH line on Metal3, this far left of the unit gates
 
 
 def model_boxes(model, layer, x, y):
@@ -81,8 +84,13 @@ def draw():
 
     unit = size("Xmu0")
     for name in ROWS:
-        if name not in (None, "Xmbp") and size(name) != unit:
+        if name != "Xmbp" and size(name) != unit:
             raise ValueError(f"{name} differs from Xmu0, and the array rows are drawn alike")
+    for name, expected in THRESHOLD.items():
+        if nets(name)[:3] != expected:
+            raise ValueError(f"{name} is no longer on {' '.join(expected)}")
+    if ROWS.index("Xmtb") != 0 or ROWS.index("Xmt") != len(ROWS) - 1:
+        raise ValueError("the threshold pair no longer takes the end rows of the array")
     reference = size("Xmbp")
     switch = size("Xma0")
 
@@ -90,13 +98,13 @@ def draw():
     switches = {}
     for name, (model, terminals, params) in devices.items():
         drain, gate, source, _ = terminals
-        if drain in ("TA", "TB"):
+        if drain in ("TA", "TB") and name not in THRESHOLD:
             if params != switch:
                 raise ValueError(f"{name} differs from Xma0, and the switch pairs share one PCell")
             switches.setdefault(source, {})[drain] = gate
     row_gates = {}
     for name in ROWS:
-        if name and name != "Xmbp":
+        if name not in THRESHOLD and name != "Xmbp":
             drain = nets(name)[0]
             row_gates[name] = (switches[drain]["TA"], switches[drain]["TB"])
 
@@ -179,14 +187,18 @@ def draw():
 
     # rows: switch pair left of each unit, unit drain over to it on Metal1
     ta_vias, tb_vias = [], []
-    bias_vias = []
+    bias_vias, threshold_gates = [], []
     for name, y, m in array:
         drain = m.sd[0]
         _, gy0, gx1, _ = m.gate
         band = (gy0, gy0 + 0.16)
-        if name is None:
-            rect(cell, "metal1", drain[0], drain[3] - 0.01, drain[2], band[1])
-            rect(cell, "metal1", drain[0], band[0], supply_x + 0.15, band[1])
+        if name in THRESHOLD:
+            threshold_gates.append(centre(m.gate))
+            if name == "Xmtb":
+                rect(cell, "metal1", drain[0], drain[3] - 0.01, drain[2], band[1])
+                rect(cell, "metal1", drain[0], band[0], gx1, band[1])
+            else:
+                xmt_drain = centre(drain)
             continue
         bias_vias.append(centre(m.gate))
         if name == "Xmbp":
@@ -218,6 +230,20 @@ def draw():
     rect(cell, "metal3", ib_x - 0.19, ib_y - 0.3, width - 0.6, ib_y + 0.3)
     pin(cell, "IB_DAC", "metal3", width - 0.6, ib_y - 0.3, width, ib_y + 0.3)
 
+    # IB_TH: Xmtb and Xmt gates on a Metal3 line left of the IB_DAC line, pin on the right edge
+    # at the Xmt row, above IB_DAC
+    th_x = bias_x - IB_TH_OFFSET
+    for x, y in threshold_gates:
+        rect(cell, "metal1", th_x, y - WIRE / 2, x, y + WIRE / 2)
+        via(cell, th_x, y, "metal1", "metal3")
+    half = kit.LANDING["metal3"] / 2
+    rect(cell, "metal3", th_x - half, threshold_gates[0][1], th_x + half, threshold_gates[-1][1])
+    th_y = xmt_drain[1]
+    if th_y + 0.3 + kit.METAL_SPACE > rail_y0 or threshold_gates[-1][1] + 0.19 + kit.METAL_SPACE > top_tap:
+        raise ValueError("IB_TH comes too close to the VDD rail")
+    rect(cell, "metal3", th_x - half, th_y - 0.3, width - 0.6, th_y + 0.3)
+    pin(cell, "IB_TH", "metal3", width - 0.6, th_y - 0.3, width, th_y + 0.3)
+
     # TA and TB buses, pins on the left edge
     ta_x, tb_x = ta_vias[0][0], tb_vias[0][0]
     ta_pin = (y_rows[-2] + 0.05, y_rows[-2] + 0.65)
@@ -229,6 +255,13 @@ def draw():
     rect(cell, "metal3", 0, tb_pin[0], tb_x + half, tb_pin[1])
     pin(cell, "TA", "metal3", 0, ta_pin[0], 0.6, ta_pin[1])
     pin(cell, "TB", "metal3", 0, tb_pin[0], 0.6, tb_pin[1])
+
+    # Xmt into TA: Metal1 to the TA column, then Metal2 down to the top TA via, since TB's
+    # pin blocks Metal3 there
+    top_ta = ta_vias[-1]
+    rect(cell, "metal1", ta_x - LINE / 2, xmt_drain[1] - kit.METAL1_WIDTH / 2, xmt_drain[0], xmt_drain[1] + kit.METAL1_WIDTH / 2)
+    line_via(cell, ta_x, xmt_drain[1])
+    rect(cell, "metal2", ta_x - LINE / 2, top_ta[1], ta_x + LINE / 2, xmt_drain[1] + kit.VIA / 2 + kit.VIA_END)
 
     # TRIM pins on the left edge, dropped onto their lines
     for index, (gate_net, _) in enumerate(inverter_nets):

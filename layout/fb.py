@@ -1,4 +1,4 @@
-"""Layout of loipix_fb: Mf amid its replicas, the level shift, the PMOS mirror and C_D over them."""
+"""Layout of loipix_fb: Mf amid its replicas and the hold pair, the level shift, the PMOS mirror and C_D over them."""
 
 import gdstk
 
@@ -13,6 +13,10 @@ NETS = {"Xmf": "OUT VGF IN", "Xm1": "VDD DG X", "Xm2": "VGF VGF X", "Xnb": "NB N
         "Xsink": "X NB VSS", "Xpref": "IB_FB IB_FB VDD", "Xpd": "D IB_FB VDD",
         "Xp2": "VGF IB_FB VDD", "Xps": "NB IB_FB VDD", "Xcd": "D VSS"}
 NETS.update({name: "D VGF VBL" for name in REPLICAS})
+NETS.update({"Xmh": "OUT VGF BL", "Xmhd": "BL VGF BL"})
+# replica column from the bottom up: the hold unit and its shorted twin at the ends keep the
+# outer replicas between neighbours of their own size, and put BL at the bottom by the pads
+COLUMN = ["Xmhd"] + REPLICAS[:5] + ["Xmf"] + REPLICAS[5:] + ["Xmh"]
 # PMOS rows from the bottom up, None being a dummy; the reference and Xpd are in the middle
 MIRROR = [None, "Xps", "Xpd", "Xpref", "Xp2", None]
 
@@ -27,6 +31,8 @@ BOTTOM_ROW = RAIL + 0.25
 MIRROR_GAP = 1.2     # from the last NMOS row to the first PMOS row
 OUT_DROP = 2 * PITCH  # OUT pad below the IN pad
 CAP_GAP = 0.25
+BL_X = 2.5           # BL on Metal4, up the column over the gates
+LANDING_HALF = kit.LANDING["metal3"] / 2
 
 
 def tie_all(cell, mos):
@@ -71,10 +77,10 @@ def draw():
         if nets(name)[:len(expected.split())] != expected.split():
             raise ValueError(f"{name} is no longer on {expected}")
     _, core, _ = kit.netlist_devices(SCHEMATIC, "loipix_fb")["Xcore"]
-    if core[4] != core[5]:
+    if core[5] != core[6]:
         raise ValueError("loipix_fb no longer joins D and DG, which the drawing does")
     unit = size("Xmf")
-    for name in REPLICAS:
+    for name in REPLICAS + ["Xmh", "Xmhd"]:
         if size(name) != unit:
             raise ValueError(f"{name} differs from Xmf, and the replica column is drawn alike")
     shift = size("Xm2")
@@ -96,7 +102,7 @@ def draw():
     sink_x = snap(0.2 + diode_width + 0.26)
     width = snap(max(shift_x + shift_width, sink_x + width_of("nmos", sink)) + 0.31)
     vss_x = snap(width - 0.4)
-    rows = max(len(REPLICAS) + 3, shift["ng"] + 3)
+    rows = max(len(COLUMN), shift["ng"] + 3)
     row_y = [snap(BOTTOM_ROW + PITCH * (index + 1)) for index in range(rows)]
     middle = rows // 2
     mirror_x = snap(nb_x - width_of("pmos", mirror) / 2)
@@ -119,23 +125,18 @@ def draw():
     via(cell, *sink_mos.gate_centre)
 
     # replica column, Mf in the middle
-    column = [None] + REPLICAS[:5] + ["Xmf"] + REPLICAS[5:] + [None]
+    if len(COLUMN) != rows or COLUMN[middle] != "Xmf":
+        raise ValueError("the replica column no longer fills the rows with Mf in the middle")
     gate_x = REPLICA_X + unit_width / 2
     replica = {}
-    for index, (name, y) in enumerate(zip(column, row_y)):
+    for index, (name, y) in enumerate(zip(COLUMN, row_y)):
         mos = place("nmos", unit, REPLICA_X, y, gate_at=gate_x)
         replica[index] = mos
-        if name is None:
-            tie_all(cell, mos)
-        elif name == "Xmf":
-            pass
-        else:
+        if name in REPLICAS:
             hbar(cell, "metal1", VBL_X, mos.strip_centre(0)[0], mos.strip_centre(0)[1], kit.METAL1_WIDTH)
             stub(cell, mos, 1, d_x)
-    first, last = replica[1].gate_centre, replica[rows - 2].gate_centre
+    first, last = replica[0].gate_centre, replica[rows - 1].gate_centre
     vbar(cell, "metal1", gate_x, first[1], last[1])
-    bottom_dummy = replica[0]
-    rect(cell, "metal1", bottom_dummy.sd[0][0], RAIL - 0.1, bottom_dummy.sd[0][2], bottom_dummy.sd[0][3])
     vbl_top = replica[rows - 2].strip_centre(0)[1]
     vbl_bottom = replica[1].strip_centre(0)[1]
     vbar(cell, "metal1", VBL_X, vbl_bottom, vbl_top)
@@ -221,7 +222,7 @@ def draw():
     for x in [1.0 + 2.9 * index for index in range(int((width - 1.6) / 2.9) + 1)]:
         via(cell, x, rail_y, "metal1", "metal3")
 
-    # VSS: rail with substrate ties, a line up the right edge to the top dummies
+    # VSS: rail with substrate ties, a line up the right edge to the level-shift dummies
     rect(cell, "metal1", 0, 0, width, RAIL)
     pin(cell, "VSS", "metal3", 0, 0, width, RAIL)
     for x in [0.2 + 2.9 * index for index in range(int((width - 1.0) / 2.9) + 1)]:
@@ -229,16 +230,9 @@ def draw():
         if x + 1.45 < width - 1.0:
             via(cell, x + 1.45, RAIL / 2, "metal1", "metal3")
     via(cell, vss_x, RAIL / 2, "metal1", "metal3")
-    # The top replica dummy reaches that line on Metal3, over the lines between the columns.
-    top_dummy = replica[rows - 1]
-    bridge_y = top_dummy.gate_centre[1]
-    vbar(cell, "metal2", vss_x, RAIL / 2, bridge_y)
-    via(cell, top_dummy.sd[1][0] - 0.6, bridge_y, "metal1", "metal3")
-    hbar(cell, "metal3", top_dummy.sd[1][0] - 0.6, vss_x, bridge_y)
-    via(cell, vss_x, bridge_y, "metal2", "metal3")
+    vbar(cell, "metal2", vss_x, RAIL / 2, level[shift["ng"] + 1].gate_centre[1])
 
-    # C_D over the columns; its top plate comes down onto D at the right edge, 0.8 um above
-    # the Mf row to keep D's Metal3 clear of the OUT riser
+    # C_D over the columns; its top plate comes down onto D at the right edge, 0.8 um above the Mf row
     cap = size("Xcd")
     landing = snap(width - 0.9)
     cap_x = snap(landing - cap["w"] - kit.MIM_ENCLOSURE - CAP_GAP - 0.31)
@@ -258,9 +252,35 @@ def draw():
     out_x, out_y = mf.strip_centre(1)
     via(cell, out_x, out_y, "metal1", "metal3")
     pin_y = out_y - OUT_DROP
-    vbar(cell, "metal3", out_x, out_y, pin_y)
+
+    # OUT rises past D's landing to the drain of Xmh at the top of the column
+    top_x, top_y = replica[rows - 1].strip_centre(1)
+    if d_x - LANDING_HALF - (top_x + 0.1) < kit.METAL_SPACE:
+        raise ValueError("the OUT riser comes too close to D's landing on Metal3")
+    via(cell, top_x, top_y, "metal1", "metal3")
+    vbar(cell, "metal3", out_x, top_y, pin_y)
     hbar(cell, "metal3", PAD / 2, out_x, pin_y)
     pin(cell, "OUT", "metal3", 0, pin_y - PAD / 2, PAD, pin_y + PAD / 2)
+
+    # BL on Metal4 from the right strip of Xmhd up the column to the source of Xmh, kept off
+    # the IN via at the Mf source so that it adds nothing to the feedback capacitance
+    low_x, low_y = replica[0].strip_centre(1)
+    high_x, high_y = replica[rows - 1].strip_centre(0)
+    if BL_X - 0.1 - (in_x + LANDING_HALF) < 0.5:
+        raise ValueError("BL runs too close to the IN via")
+    via(cell, low_x, low_y, "metal1", "metal4")
+    hbar(cell, "metal4", BL_X, low_x, low_y)
+    vbar(cell, "metal4", BL_X, low_y, high_y)
+    hbar(cell, "metal4", high_x, BL_X, high_y)
+    via(cell, high_x, high_y, "metal1", "metal4")
+
+    # BL out of the left strip of Xmhd, below the VBL pad, and Xmhd's strips shorted on Metal2
+    bl_x, bl_y = replica[0].strip_centre(0)
+    via(cell, bl_x, bl_y, "metal1", "metal2")
+    hbar(cell, "metal2", bl_x, low_x, bl_y)
+    hbar(cell, "metal1", PAD / 2, bl_x, bl_y, kit.METAL1_WIDTH)
+    via(cell, PAD / 2, bl_y, "metal1", "metal3")
+    pin(cell, "BL", "metal3", 0, bl_y - PAD / 2, PAD, bl_y + PAD / 2)
 
     # VBL and IB_FB pins
     vbl_y = vbl_bottom

@@ -261,21 +261,27 @@ def mim_landing_x(x, w, side, gap):
     return snap(x + w + reach if side == "right" else x - reach)
 
 
-def mim_capacitor(cell, w, l, x, y, side, gap, bottom):
+def mim_capacitor(cell, w, l, x, y, side, gap, bottom, along=None):
     """A cap_cmim with its MIM at (x, y), both plates brought down to Metal3.
 
-    The top plate's TopMetal1 runs out of the "left" or "right" side at mid-height, 1.64 um wide
-    (TM1.a), to a TopVia1 on a Metal5 island `gap` beyond the bottom plate, and a via stack takes
-    it to Metal3 there. The bottom plate leaves on a Metal5 tab straight out of the nearest MIM
-    edge to the point `bottom`, where a second stack lands on Metal3. Keep `bottom` at least
-    0.81 um clear of the MIM (MIM.i), and check MIM.f (1.3 um2) before calling. The island
-    couples to the bottom plate, so a gap wider than the minimum suits a sensitive top plate.
+    The top plate's TopMetal1 runs out of the "left" or "right" side at mid-height, or out of the
+    "top" at `along` um from the MIM's left edge (mid-width by default), 1.64 um wide (TM1.a), to a
+    TopVia1 on a Metal5 island `gap` beyond the bottom plate, and a via stack takes it to Metal3
+    there. The bottom plate leaves on a Metal5 tab straight out of the nearest MIM edge to the
+    point `bottom`, where a second stack lands on Metal3. Keep `bottom` at least 0.81 um clear of
+    the MIM (MIM.i), and check MIM.f (1.3 um2) before calling. The island couples to the bottom
+    plate, so a gap wider than the minimum suits a sensitive top plate.
     Returns the centre of the top plate's landing.
     """
     cell.add(gdstk.Reference(device("cmim", w=w, l=l), (x, y)))
     half = TM1_WIDTH / 2
-    tx, ty = mim_landing_x(x, w, side, gap), snap(y + l / 2)
-    rect(cell, "topmetal1", min(tx - 0.63, x - 0.06), ty - half, max(tx + 0.63, x + w + 0.06), ty + half)
+    if side == "top":
+        tx = snap(x + (w / 2 if along is None else along))
+        ty = snap(y + l + MIM_ENCLOSURE + gap + 0.31)
+        rect(cell, "topmetal1", tx - half, y - 0.06, tx + half, ty + 0.63)
+    else:
+        tx, ty = mim_landing_x(x, w, side, gap), snap(y + l / 2)
+        rect(cell, "topmetal1", min(tx - 0.63, x - 0.06), ty - half, max(tx + 0.63, x + w + 0.06), ty + half)
     rect(cell, "topmetal1", x - 0.06, y - 0.06, x + w + 0.06, y + l + 0.06)
     rect(cell, "topvia1", tx - 0.21, ty - 0.21, tx + 0.21, ty + 0.21)
     rect(cell, "metal5", tx - 0.31, ty - 0.31, tx + 0.31, ty + 0.31)

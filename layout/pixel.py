@@ -1,4 +1,4 @@
-"""Layout of the pixel top loipix_pixel: the four blocks and the wiring between them."""
+"""Layout of the pixel top loipix_pixel: the four blocks, the baseline hold capacitor and the wiring between them."""
 
 import math
 
@@ -6,6 +6,8 @@ import gdstk
 
 from layout import csa, dac, disc, fb, kit
 from layout.kit import hbar, pin, rect, vbar, via
+
+SCHEMATIC = kit.ROOT / "spice" / "loipix_pixel.spice"
 
 # floorplan, in um
 CHANNEL = 3.6        # between the discriminator and the amplifier above it
@@ -21,8 +23,8 @@ RIGHT_SHIELD = 4.5
 # tracks in the gap between the discriminator and the DAC: HIT below and IB_DISC above share
 # the one by the discriminator's edge, the others are counted back from the DAC's edge
 DISC_TRACK = 0.6
-TB_TRACK = 2.0
-TA_TRACK = 1.3
+TB_TRACK = 1.0
+TA_TRACK = 0.4
 TRIM_TRACKS = {"TRIM2": 2.7, "TRIM1": 1.8, "TRIM0": 0.9}
 
 # The IN trunk keeps 1.5 um from its shields and the stubs 1 um. At 0.5 um the shields nearly
@@ -33,7 +35,7 @@ SHIELD = 0.2
 SHIELD_OFFSET = 1.2  # centre to centre, IN stubs to their shields
 PORT = 0.6
 OUT_BELOW = 0.9      # OUT's Metal4 in the channel, below the amplifier
-IB_DISC_ABOVE = 1.0  # IB_DISC's Metal3 in the channel, above the discriminator
+IB_DISC_ABOVE = 0.6  # IB_DISC's Metal3 in the channel, low to keep it off BL
 IB_CAS_RISE = 0.95
 IB_CAS_TURN = 1.2
 
@@ -43,7 +45,16 @@ DAC_VDD_DROP = 1.0   # where the branch lands on the DAC, from its left edge
 VSS_LINKS = (10.0, 14.0)
 DAC_VSS_STRAP = 9.0  # Metal4, feedback network to DAC, from their left edges
 STRAP = 0.6
-MIM_CLEARANCE = 1.6  # the pixel's own Metal5, from any block's MIM (1 um beyond its bottom plate)
+MIM_CLEARANCE = 1.6  # the pixel's own Metal5, from any MIM (1 um beyond its bottom plate)
+
+# BL, the held baseline: Metal4 from the feedback network through the gap above the DAC, down
+# between OUT and TB, along the channel under the VDD branch and down the left edge beside OUT
+BL_CORRIDOR = 0.6    # BL's track down to the channel, right of OUT's
+BL_LEFT = 1.1        # BL's track down to INN
+CBL_EXIT = 1.6       # the hold capacitor's top plate leaves its top edge this far from the left
+CBL_MARGIN = 0.1     # beyond MIM_CLEARANCE, from the DAC's VDD drop
+CBL_GAP = 0.25       # top plate landing, beyond the bottom plate
+IB_TH_OUT = 1.6      # IB_TH's track beyond the DAC's right edge, outside IB_DAC's
 
 
 class Block:
@@ -120,17 +131,24 @@ def pads(cell):
     return found
 
 
-def check_mim_clearance(top, blocks):
-    """Raise if the pixel's own Metal5 comes near a MIM of a block, whose bottom plate is Metal5."""
+def check_mim_clearance(wires, mims):
+    """Raise if a Metal5 wire of the pixel comes near a MIM, whose bottom plate is Metal5.
+
+    wires are boxes, mims pairs of an owner's name and a box.
+    """
+    for owner, (mx0, my0, mx1, my1) in mims:
+        for x0, y0, x1, y1 in wires:
+            if x0 < mx1 + MIM_CLEARANCE and x1 > mx0 - MIM_CLEARANCE and \
+                    y0 < my1 + MIM_CLEARANCE and y1 > my0 - MIM_CLEARANCE:
+                raise ValueError(f"pixel Metal5 at ({x0:.2f}, {y0:.2f}) to ({x1:.2f}, {y1:.2f}) "
+                                 f"lies over or next to a MIM of {owner}")
+
+
+def metal5(top):
+    """The pixel's own Metal5 shapes, as boxes."""
     number, datatype = kit.LAYER["metal5"]
-    wires = [polygon.bounding_box() for polygon in top.get_polygons(depth=0, layer=number, datatype=datatype)]
-    for block in blocks:
-        for mx0, my0, mx1, my1 in block.mims():
-            for (x0, y0), (x1, y1) in wires:
-                if x0 < mx1 + MIM_CLEARANCE and x1 > mx0 - MIM_CLEARANCE and \
-                        y0 < my1 + MIM_CLEARANCE and y1 > my0 - MIM_CLEARANCE:
-                    raise ValueError(f"pixel Metal5 at ({x0:.2f}, {y0:.2f}) to ({x1:.2f}, {y1:.2f}) "
-                                     f"lies over or next to a MIM of {block.name}")
+    return [(x0, y0, x1, y1) for (x0, y0), (x1, y1)
+            in (polygon.bounding_box() for polygon in top.get_polygons(depth=0, layer=number, datatype=datatype))]
 
 
 def edge_pin(cell, net, layer, x, y, side):
@@ -160,11 +178,11 @@ def draw():
 
     amplifier.expect(["IN", "VBL"], "right")
     amplifier.expect(["OUT"], "left")
-    feedback.expect(["VBL", "OUT", "IN", "IB_FB"], "left")
+    feedback.expect(["BL", "VBL", "OUT", "IN", "IB_FB"], "left")
     discriminator.expect(["INN", "INP"], "left")
     discriminator.expect(["HIT", "TA", "TB", "IB_DISC"], "right")
     trim.expect(["TRIM0", "TRIM1", "TRIM2", "TA", "TB"], "left")
-    trim.expect(["IB_DAC"], "right")
+    trim.expect(["IB_DAC", "IB_TH"], "right")
 
     pixel_top = amplifier.top
     gap = amplifier.right
@@ -254,9 +272,7 @@ def draw():
     hbar(top, "metal4", out_track, fb_out_x, fb_out_y, WIRE)
     via(top, fb_out_x, fb_out_y, "metal3", "metal4")
 
-    # VTH and supplies on the left edge
-    inn = discriminator.pad("INN")
-    pin(top, "VTH", "metal3", 0, inn[1], inn[2], inn[3])
+    # supplies on the left edge
     for net in ("VDD", "VSS"):
         rail = discriminator.pad(net)
         pin(top, net, "metal3", 0, rail[1], PORT, rail[3])
@@ -305,6 +321,13 @@ def draw():
     hbar(top, "metal3", ib_dac_pad_x, ib_dac_x, ib_dac_pad_y, WIRE)
     vbar(top, "metal3", ib_dac_x, WIRE / 2, ib_dac_pad_y, WIRE)
     edge_pin(top, "IB_DAC", "metal3", ib_dac_x, 0, "bottom")
+    ib_th_pad_x, ib_th_pad_y = trim.centre("IB_TH")
+    ib_th_x = trim.right + IB_TH_OUT
+    if ib_th_pad_y < ib_dac_pad_y + 1.0:
+        raise ValueError("IB_TH must leave the DAC above IB_DAC, for its track outside IB_DAC's")
+    hbar(top, "metal3", ib_th_pad_x, ib_th_x, ib_th_pad_y, WIRE)
+    vbar(top, "metal3", ib_th_x, WIRE / 2, ib_th_pad_y, WIRE)
+    edge_pin(top, "IB_TH", "metal3", ib_th_x, 0, "bottom")
 
     # VDD strap and its branch to the DAC
     vdd_top, vdd_bottom = amplifier.rail("VDD"), discriminator.rail("VDD")
@@ -328,5 +351,44 @@ def draw():
     via(top, strap_x, lower, "metal3", "metal4")
     vbar(top, "metal4", strap_x, lower, upper, STRAP)
 
-    check_mim_clearance(top, [amplifier, feedback, discriminator, trim])
+    # BL hold capacitor over the DAC, right of the VDD drop; its top plate leaves upwards into
+    # the gap under the feedback network, and the bottom plate drops to the DAC's VSS rail
+    own_wires = metal5(top)
+    hold = kit.netlist_devices(SCHEMATIC, "loipix_pixel")["Xcbl"][2]
+    gap_y = kit.snap((trim.top + feedback.bottom) / 2)
+    reach = kit.MIM_ENCLOSURE + CBL_GAP + 0.31
+    cbl_x = kit.snap(drop_x + STRAP / 2 + MIM_CLEARANCE + CBL_MARGIN)
+    cbl_y = kit.snap(gap_y - reach - hold["l"])
+    if cbl_x + hold["w"] + kit.MIM_ENCLOSURE > trim.right or cbl_y - kit.MIM_ENCLOSURE < trim.bottom + 2.0:
+        raise ValueError("the BL hold capacitor no longer fits over the DAC")
+    if feedback.bottom - gap_y < 0.82 or gap_y - trim.top < 0.82:
+        raise ValueError("the gap between the DAC and the feedback network is too narrow for BL's landing")
+    vss_x = kit.snap(cbl_x + hold["w"] / 2 + 3.0)
+    bl_x, bl_y = kit.mim_capacitor(top, hold["w"], hold["l"], cbl_x, cbl_y, "top", CBL_GAP,
+                                   (vss_x, trim.rail("VSS")), along=CBL_EXIT)
+    if bl_x + 0.19 + kit.METAL_SPACE > strap_x - STRAP / 2:
+        raise ValueError("BL's landing comes too close to the VSS strap")
+
+    # BL from the feedback network's pad down to the landing, and along to INN
+    fb_bl_x, fb_bl_y = feedback.centre("BL")
+    inn_x, inn_y = discriminator.centre("INN")
+    corridor_x = out_track + BL_CORRIDOR
+    tb_track = trim.left - TB_TRACK
+    if tb_track - corridor_x < 2 * BL_CORRIDOR:
+        raise ValueError("BL's track down to the channel comes too close to TB")
+    via(top, fb_bl_x, fb_bl_y, "metal3", "metal4")
+    vbar(top, "metal4", fb_bl_x, fb_bl_y, gap_y, WIRE)
+    hbar(top, "metal4", corridor_x, bl_x, gap_y, WIRE)
+    vbar(top, "metal4", corridor_x, gap_y, branch_y, WIRE)
+    hbar(top, "metal4", BL_LEFT, corridor_x, branch_y, WIRE)
+    vbar(top, "metal4", BL_LEFT, branch_y, inn_y, WIRE)
+    hbar(top, "metal4", inn_x, BL_LEFT, inn_y, WIRE)
+    via(top, inn_x, inn_y, "metal3", "metal4")
+    number, _ = kit.LAYER["metal4"]
+    top.add(gdstk.Label("BL", (BL_LEFT, branch_y), layer=number, texttype=25))
+
+    mims = [(block.name, box) for block in (amplifier, feedback, discriminator, trim) for box in block.mims()]
+    mims.append(("Xcbl", (cbl_x, cbl_y, cbl_x + hold["w"], cbl_y + hold["l"])))
+    check_mim_clearance(own_wires, mims)
+    check_mim_clearance(metal5(top), [(name, box) for name, box in mims if name != "Xcbl"])
     return top

@@ -8,7 +8,9 @@ from loipix.errors import MeasurementError
 from loipix.spice import KIT, check
 
 ROOT = Path(__file__).resolve().parent.parent
-OPTRAN = "optran 0 0 0 1u 600u 0"
+# The operating point is the end of a transient from the supply ramp, as in the decks, but with
+# steps of 0.5 us: at 1 us two of the 30 trim samples stopped with a time step too small.
+OPTRAN = "optran 0 0 0 0.5u 600u 0"
 
 
 def environment():

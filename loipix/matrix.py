@@ -28,6 +28,11 @@ SPREADS = {"untrimmed_e": "thr_untrimmed_e", "step_e": "trim_step_e", "offset_e"
            "gain_uv_per_e": "gain_uv_per_e"}
 ISAT_NOTE = ("Mf's own mismatch (Isat spread) is not in the matrix, because the sign-off's mismatch run "
              "measures thresholds and gain only")
+NOISE_HIT_NOTE = ("Noise hits follow Rice's formula with the corner's nu0 and ENC, both through the discriminator's "
+                  "bandwidth. A pixel's trimmed threshold "
+                  "and gain are taken from the typical samples to another corner by that corner's nominal static "
+                  "threshold and gain over the typical ones, since the mismatch run covers the typical corner only")
+NOISE_HIT_LIMIT_HZ = 1.0
 
 
 # run folder
@@ -162,6 +167,21 @@ def tot_matrix(typical, gains_v_per_e, thresholds_e):
     return np.array(tots)
 
 
+def noise_hits(corner, typical, gains_v_per_e, thresholds_e):
+    """Noise-hit rate of every pixel at a corner, from its typical gain and trimmed static threshold."""
+    gain_scale = corner.gain_v_per_e / typical.gain_v_per_e
+    threshold_scale = model.threshold_e(corner) / model.threshold_e(typical)
+    enc_e = corner.disc_noise_v / (np.asarray(gains_v_per_e, dtype=float) * gain_scale)
+    thresholds_e = np.asarray(thresholds_e, dtype=float) * threshold_scale
+    return np.array([model.noise_hit_rate_hz(threshold, enc, corner.nu0_hz)
+                     for threshold, enc in zip(thresholds_e, enc_e)]), thresholds_e, enc_e
+
+
+def noise_hit_statistics(rates, thresholds_e, enc_e, corner):
+    return {"nu0_khz": corner.nu0_hz * 1e-3, "enc_e": statistics(enc_e), "threshold_e": statistics(thresholds_e),
+            "mean_hz": float(np.mean(rates)), "above_1hz_share": float(np.mean(rates > NOISE_HIT_LIMIT_HZ))}
+
+
 # figures
 
 def statistics(values):
@@ -194,6 +214,10 @@ def simulate(run, pixels=PIXELS, seed=SEED):
     counts_before, fits_before = scan(scan_generator, untrimmed_pulse, noises)
     counts_after, fits_after = scan(scan_generator, trimmed_pulse, noises)
     tots = tot_matrix(typical, gains, trimmed)
+    hits = {}
+    for name, corner in run["parameters"].items():
+        rates, corner_thresholds, corner_enc = noise_hits(corner, typical, gains, trimmed)
+        hits[name] = noise_hit_statistics(rates, corner_thresholds, corner_enc, corner)
 
     outside = np.abs(trimmed_pulse - TARGET_E) > drawn["step_e"] / 2
     transistor_e = float(run["report"]["figures"]["spec.threshold_dispersion"])
@@ -222,6 +246,7 @@ def simulate(run, pixels=PIXELS, seed=SEED):
         "dispersion": {"transistor_e": transistor_e, "matrix_trimmed_static_e": matrix_e,
                        "ratio": matrix_e / transistor_e},
         "tot": [tot_statistics(charge, column) for charge, column in zip(LAW_CHARGES, tots.T)],
+        "noise_hits": {"target_e": TARGET_E, "note": NOISE_HIT_NOTE, "corners": hits},
     }
     arrays = {"counts_before": counts_before, "counts_after": counts_after, "fits_before": fits_before,
               "fits_after": fits_after, "tots": tots}

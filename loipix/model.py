@@ -29,11 +29,13 @@ class Parameters:
     peak_s: float           # charge to OUT peak
     rise_tau_s: float       # single-pole fit of OUT's rise, 10 to 90 %
     baseline_v: float       # OUT at rest
-    threshold_v: float      # OUT over its rest level at which HIT rises, nominal VTH
+    threshold_v: float      # OUT over BL at which HIT rises, nominal threshold current
     hysteresis_v: float     # HIT falls this much lower
     delay_rise_s: float     # OUT crossing to HIT rising
     delay_fall_s: float     # OUT crossing back to HIT falling
     noise_v: float          # rms output noise, 1 kHz to 100 MHz
+    disc_noise_v: float     # the same through the discriminator's bandwidth
+    nu0_hz: float           # upward zero crossings of that noise through the discriminator
 
     def __post_init__(self):
         for field in fields(self):
@@ -45,7 +47,7 @@ class Parameters:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise MeasurementError(f"{field.name} is {value!r}, not a finite number")
         positive = ["cf_f", "isat_a", "gain_v_per_e", "reference_e", "small_gain_v_per_e", "small_e",
-                    "peak_s", "rise_tau_s", "threshold_v", "noise_v"]
+                    "peak_s", "rise_tau_s", "threshold_v", "noise_v", "disc_noise_v", "nu0_hz"]
         for name in positive:
             if getattr(self, name) <= 0:
                 raise MeasurementError(f"{name} must be positive, got {getattr(self, name)!r}")
@@ -196,6 +198,75 @@ def hit_probability(threshold, noise, charge):
     threshold = np.asarray(threshold, dtype=float)
     erf = np.vectorize(math.erf, otypes=[float])
     return 0.5 * (1.0 + erf((charge - threshold) / (math.sqrt(2.0) * noise)))
+
+
+def spectral_moment(frequency, density, order, transfer=None):
+    """m_k, the integral of f^k |H|^2 S df for a density in unit/sqrt(Hz), by trapezoids."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    transfer = np.ones_like(density) if transfer is None else np.asarray(transfer, dtype=float)
+    if frequency.ndim != 1 or len(frequency) < 2 or frequency.shape != density.shape \
+            or transfer.shape != density.shape:
+        raise MeasurementError(f"frequency, density and transfer must be one row each of two points or more, "
+                               f"got {frequency.shape}, {density.shape} and {transfer.shape}")
+    for name, values in (("frequency", frequency), ("density", density), ("transfer", transfer)):
+        if not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise MeasurementError(f"{name} holds negative or non-finite values")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequencies must be increasing")
+    power = (transfer * density) ** 2
+    return float(np.trapezoid(frequency ** order * power, frequency))
+
+
+def zero_crossing_rate_hz(frequency, density, transfer=None):
+    """Rice's nu0 = sqrt(m2/m0), the rate of upward zero crossings of Gaussian noise."""
+    m0 = spectral_moment(frequency, density, 0, transfer)
+    m2 = spectral_moment(frequency, density, 2, transfer)
+    if m0 <= 0:
+        raise MeasurementError("the spectrum holds no noise power")
+    return math.sqrt(m2 / m0)
+
+
+def noise_hit_rate_hz(threshold, enc, nu0_hz):
+    """Rice's rate of noise hits, nu0 exp(-Qth^2 / (2 ENC^2)), with threshold and ENC in one unit."""
+    if not np.isfinite(enc) or enc <= 0:
+        raise MeasurementError(f"ENC must be positive, got {enc!r}")
+    if not np.isfinite(nu0_hz) or nu0_hz < 0:
+        raise MeasurementError(f"nu0 must be a non-negative rate, got {nu0_hz!r} Hz")
+    threshold = np.asarray(threshold, dtype=float)
+    if not np.all(np.isfinite(threshold)):
+        raise MeasurementError("threshold holds non-finite values")
+    rate = nu0_hz * np.exp(-threshold ** 2 / (2.0 * enc ** 2))
+    return float(rate) if rate.ndim == 0 else rate
+
+
+def discriminator_pole_hz(delay_rise_s):
+    """The discriminator taken as one pole, whose lag behind a ramp is its rising delay."""
+    if not np.isfinite(delay_rise_s) or delay_rise_s <= 0:
+        raise MeasurementError(f"the rising delay must be positive, got {delay_rise_s!r} s")
+    return 1.0 / (2.0 * math.pi * delay_rise_s)
+
+
+def single_pole(frequency, pole_hz):
+    """|H| of one pole."""
+    return 1.0 / np.sqrt(1.0 + (np.asarray(frequency, dtype=float) / pole_hz) ** 2)
+
+
+def discriminator_noise(frequency, density, delay_rise_s):
+    """Rms and nu0 of OUT's noise as the discriminator sees it, through its one pole."""
+    transfer = single_pole(frequency, discriminator_pole_hz(delay_rise_s))
+    return math.sqrt(spectral_moment(frequency, density, 0, transfer)), \
+        zero_crossing_rate_hz(frequency, density, transfer)
+
+
+def disc_enc_e(p):
+    """ENC through the discriminator's bandwidth, the noise that sets the noise-hit rate."""
+    return p.disc_noise_v / p.gain_v_per_e
+
+
+def noise_hit_hz(p):
+    """Noise hits a second of the pixel at its own static threshold."""
+    return noise_hit_rate_hz(threshold_e(p), disc_enc_e(p), p.nu0_hz)
 
 
 # parameter files

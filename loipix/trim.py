@@ -1,4 +1,4 @@
-"""Threshold from a DC sweep of VTH, and the choice of trim code."""
+"""Static threshold from a ramp of OUT over BL, and the choice of trim code."""
 
 import numpy as np
 
@@ -7,45 +7,46 @@ from loipix.errors import MeasurementError
 CODES = range(8)
 
 
-def find_trip(vth, hit, level):
-    """VTH at which HIT first rises in a downward sweep of VTH, with OUT at rest.
+def find_trip(out, bl, hit, level):
+    """OUT - BL at the first rising HIT edge of a sweep in which OUT rises over BL.
 
-    The sweep starts with VTH well above OUT (HIT low) and goes down until HIT is high.
-    The trip is the first rising crossing of level in sweep order, which is the edge that
-    a rising pulse meets. The release point of the hysteresis, seen only if the sweep
-    comes back up, is ignored. Arrays listed from the low end of VTH (ascending) are
-    taken as a downward sweep and reversed.
+    The samples are in time order. HIT must be low at the start, and the trip is the first
+    rising crossing of level, interpolated linearly, which is the edge a rising pulse meets.
+    A later falling edge (the release of the hysteresis) is ignored.
     """
-    vth = np.asarray(vth, dtype=float)
+    out = np.asarray(out, dtype=float)
+    bl = np.asarray(bl, dtype=float)
     hit = np.asarray(hit, dtype=float)
-    if vth.ndim != 1 or vth.shape != hit.shape:
-        raise MeasurementError(f"VTH and HIT differ in shape: {vth.shape} and {hit.shape}")
-    if len(vth) < 2:
+    if out.ndim != 1 or out.shape != bl.shape or out.shape != hit.shape:
+        raise MeasurementError(f"OUT, BL and HIT differ in shape: {out.shape}, {bl.shape} and {hit.shape}")
+    if len(out) < 2:
         raise MeasurementError("a sweep needs at least two points")
-    if not (np.all(np.isfinite(vth)) and np.all(np.isfinite(hit))):
+    if not (np.all(np.isfinite(out)) and np.all(np.isfinite(bl)) and np.all(np.isfinite(hit))):
         raise MeasurementError("sweep holds non-finite values")
 
-    if np.all(np.diff(vth) > 0):
-        vth, hit = vth[::-1], hit[::-1]
-    if vth[1] >= vth[0]:
-        raise MeasurementError("sweep must start at its highest VTH and go down")
+    difference = out - bl
+    if difference.max() <= difference[0]:
+        raise MeasurementError("OUT never rises over its starting distance from BL")
     if hit[0] >= level:
-        raise MeasurementError(f"HIT is already high at the start of the sweep (VTH = {vth[0]:g} V)")
+        raise MeasurementError(f"HIT is already high at the start of the sweep (OUT - BL = {difference[0] * 1e3:.2f} mV)")
 
     high = hit >= level
     rising = np.flatnonzero(~high[:-1] & high[1:])
     if len(rising) == 0:
-        raise MeasurementError(f"HIT never rises between VTH = {vth[0]:g} and {vth.min():g} V")
+        raise MeasurementError(f"HIT never rises between OUT - BL = {difference[0] * 1e3:.2f} "
+                               f"and {difference.max() * 1e3:.2f} mV")
     index = rising[0]
     fraction = (level - hit[index]) / (hit[index + 1] - hit[index])
-    return float(vth[index] + fraction * (vth[index + 1] - vth[index]))
+    return float(difference[index] + fraction * (difference[index + 1] - difference[index]))
 
 
-def threshold_e(vth_nominal, vth_trip, gain_v_per_e):
-    """Threshold in electrons; a trip below the nominal VTH means a higher threshold."""
+def threshold_e(trip, gain_v_per_e):
+    """Threshold in electrons from OUT - BL at the trip; a trip below BL is a negative threshold."""
     if not np.isfinite(gain_v_per_e) or gain_v_per_e <= 0:
         raise MeasurementError(f"gain must be positive, got {gain_v_per_e!r} V/e-")
-    return float((vth_nominal - vth_trip) / gain_v_per_e)
+    if not np.isfinite(trip):
+        raise MeasurementError(f"trip is {trip!r} V")
+    return float(trip / gain_v_per_e)
 
 
 def pick_code(thresholds_by_code, target=200.0):

@@ -141,6 +141,25 @@ def matrix_block():
     return text
 
 
+def noise_hits_block():
+    summary = matrix_summary()
+    hits = nested(summary, ("noise_hits",))
+    enc = row_values(SIGNOFF_RUN)
+    rows = []
+    for corner in CORNERS:
+        if corner not in hits["corners"]:
+            continue
+        found = hits["corners"][corner]
+        rows.append([corner, number(enc.get(("enc", corner))), number(found["enc_e"]["mean"]),
+                     number(found["threshold_e"]["mean"]), number(found["nu0_khz"]), f"{found['mean_hz']:.3g}",
+                     f"{100 * found['above_1hz_share']:.3g}"])
+    text = list_table(["Corner", "ENC, extracted (e- rms)", "ENC through the discriminator, mean (e- rms)",
+                       "Static threshold, mean (e-)", "nu0 (kHz)", "Noise hits, mean (Hz)",
+                       "Pixels above 1 Hz (%)"], rows, [12, 14, 16, 14, 12, 16, 16])
+    return text + (f"\n\nThe {summary['pixels']} pixels are trimmed to a pulse "
+                   f"threshold of {hits['target_e']:.0f} e- at typical. {hits['note']}.")
+
+
 def peaks_block():
     rows = []
     for corner in CORNERS:
@@ -172,7 +191,8 @@ def noise_block():
 
 def main():
     blocks = {"runs": runs_block, "rows": rows_block, "pending": pending_block, "model": model_block,
-              "peaks": peaks_block, "matrix": matrix_block, "noise": noise_block}
+              "peaks": peaks_block, "matrix": matrix_block, "noise": noise_block,
+              "noise_hits": noise_hits_block}
     text = DATASHEET.read_text()
     try:
         for name, make in blocks.items():

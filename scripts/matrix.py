@@ -119,6 +119,12 @@ def main():
     low, high = summary["tot"][0], summary["tot"][-1]
     print(f"ToT {low['mean_ns']:.0f} +- {low['sigma_ns']:.0f} ns at {low['charge_e']:.0f} e- ({low['fired']} fire), "
           f"{high['mean_ns']:.0f} +- {high['sigma_ns']:.0f} ns at {high['charge_e']:.0f} e-")
+    hits = summary["noise_hits"]
+    for corner, row in hits["corners"].items():
+        print(f"noise hits at {corner}: {row['mean_hz']:.3g} Hz a pixel on average, {100 * row['above_1hz_share']:.1f} % "
+              f"of the pixels above 1 Hz (threshold {row['threshold_e']['mean']:.1f} +- "
+              f"{row['threshold_e']['sigma']:.1f} e-, ENC {row['enc_e']['mean']:.1f} e-, nu0 {row['nu0_khz']:.0f} kHz)")
+    print(hits["note"])
     print(f"wrote {SUMMARY.relative_to(ROOT)} and doc/plots/matrix_{{scurves,thresholds,tot}}.png")
 
 

@@ -1,6 +1,6 @@
 * loipix 3-bit trim DAC
 
-.subckt loipix_dac TRIM0 TRIM1 TRIM2 IB_DAC TA TB VDD VSS
+.subckt loipix_dac TRIM0 TRIM1 TRIM2 IB_DAC IB_TH TA TB VDD VSS
 * bias, IB_DAC pulled out of a PMOS diode
 Xmbp IB_DAC IB_DAC VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ same as a unit; an NMOS diode at 3 nA leaves saturation at ff 70 C and skews the step
 
@@ -37,4 +37,8 @@ Xmb5 TB TRIM2 U5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ switch, minimum
 Xmu6 U6 IB_DAC VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ 3.5 nA unit, long for matching at the narrowest width
 Xma6 TA N2 U6 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ switch, minimum
 Xmb6 TB TRIM2 U6 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ switch, minimum
+
+* threshold: a fixed current into TA sets how far OUT must rise over the held baseline
+Xmtb IB_TH IB_TH VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ IB_TH pulled out of a unit, in place of the array's lower dummy
+Xmt TA IB_TH VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ 1:1 copy into TA, in place of the upper dummy
 .ends

@@ -1,6 +1,6 @@
 * loipix feedback and baseline network
 
-.subckt loipix_fb_core IN OUT VBL IB_FB D DG VDD VSS
+.subckt loipix_fb_core IN OUT VBL IB_FB BL D DG VDD VSS
 * DG is the follower gate, tied to D in loipix_fb; the replica loop bench opens it there.
 
 * bias, from IB_FB pulled out of a PMOS diode
@@ -30,8 +30,15 @@ Xcd D VSS cap_cmim w=14u l=14u $ 300 fF, dominant pole of the replica loop, over
 
 * feedback transistor, saturates at a tenth of the replica current
 Xmf OUT VGF IN VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ long L keeps DIBL and the leakage at 70 C low, 100 pA is deep weak inversion
+
+* baseline hold: BL is OUT low-passed for the discriminator's reference input, its capacitor
+* in the pixel top. BL follows OUT down fast but rises at most Isat/C_BL (0.46 mV/us) while a hit
+* lasts, and OUT's drift with leakage and temperature passes. One unit settles BL within the
+* operating-point transient; two in series left it 1 mV short at 600 us.
+Xmh OUT VGF BL VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ one unit of Mf, 100 pA at most into BL, at the top of the replica column
+Xmhd BL VGF BL VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ shorted unit at the column's foot, a neighbour for the end replica
 .ends
 
-.subckt loipix_fb IN OUT VBL IB_FB VDD VSS
-Xcore IN OUT VBL IB_FB D D VDD VSS loipix_fb_core
+.subckt loipix_fb IN OUT VBL IB_FB BL VDD VSS
+Xcore IN OUT VBL IB_FB BL D D VDD VSS loipix_fb_core
 .ends

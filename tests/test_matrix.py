@@ -1,7 +1,9 @@
 import json
+import math
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -67,6 +69,45 @@ def test_pixel_with_the_corner_gain_and_threshold_has_the_corner_tot():
     assert tots[0] == pytest.approx(model.tot_s(typical, LAW_CHARGES), rel=1e-12)
 
 
+def test_noise_hit_rate_of_a_typical_pixel():
+    # 0.00148 V through the discriminator over 55 uV/e- is 26.9 e- of ENC
+    typical = matrix.read_run(CASE)["parameters"]["typical"]
+    rates, thresholds, enc = matrix.noise_hits(typical, typical, [55e-6, 55e-6], [200.0, 100.0])
+    expected_enc = 0.00148 / 55e-6
+    assert enc == pytest.approx([expected_enc, expected_enc], rel=1e-12)
+    assert thresholds == pytest.approx([200.0, 100.0])
+    assert rates == pytest.approx([7e5 * math.exp(-200.0 ** 2 / (2 * expected_enc ** 2)),
+                                   7e5 * math.exp(-100.0 ** 2 / (2 * expected_enc ** 2))], rel=1e-9)
+
+
+def test_noise_hits_at_another_corner_scale_threshold_and_gain():
+    # the corner's static threshold in electrons is 1.2 times the typical one, its gain 1.1 times
+    typical = matrix.read_run(CASE)["parameters"]["typical"]
+    corner = replace(typical, corner="fast_hot", gain_v_per_e=1.1 * typical.gain_v_per_e,
+                     small_gain_v_per_e=1.1 * typical.small_gain_v_per_e, cf_f=typical.cf_f / 1.1,
+                     threshold_v=1.32 * typical.threshold_v, noise_v=0.0022, disc_noise_v=0.0018, nu0_hz=1.5e6)
+    rates, thresholds, enc = matrix.noise_hits(corner, typical, [50e-6], [200.0])
+    assert thresholds == pytest.approx([240.0], rel=1e-9)
+    assert enc == pytest.approx([0.0018 / 55e-6], rel=1e-9)
+    assert rates == pytest.approx([1.5e6 * math.exp(-0.5 * (240.0 / (0.0018 / 55e-6)) ** 2)], rel=1e-9)
+
+
+def test_summary_gives_noise_hits_at_every_corner(run_folder):
+    corner = run_folder / "spec/model/fast_hot/model_parameters.json"
+    corner.parent.mkdir(parents=True)
+    data = json.loads(parameters_of(run_folder).read_text())
+    data["parameters"].update(corner="fast_hot", noise_v=0.0024, nu0_hz=1.2e6)
+    corner.write_text(json.dumps(data))
+    summary, _ = matrix.simulate(matrix.read_run(run_folder), PIXELS)
+    hits = summary["noise_hits"]["corners"]
+    assert list(hits) == ["typical", "fast_hot"]
+    assert hits["typical"]["nu0_khz"] == pytest.approx(700.0)
+    assert hits["fast_hot"]["threshold_e"] == hits["typical"]["threshold_e"]
+    assert hits["fast_hot"]["mean_hz"] > hits["typical"]["mean_hz"] > 0
+    assert 0 <= hits["typical"]["above_1hz_share"] <= hits["fast_hot"]["above_1hz_share"] <= 1
+    assert "threshold" in summary["noise_hits"]["note"]
+
+
 def test_same_seed_gives_the_same_matrix():
     run = matrix.read_run(CASE)
     first, first_arrays = matrix.simulate(run, PIXELS, seed=5)
@@ -113,6 +154,8 @@ def edit_parameters(folder, change):
     lambda values: values.update(noise_v=float("nan")),
     lambda values: values.update(gain_v_per_e=None),
     lambda values: values.update(mf_length=1e-6),
+    lambda values: values.pop("nu0_hz"),
+    lambda values: values.update(nu0_hz=-7e5),
 ])
 def test_garbled_parameter_file_fails(run_folder, change):
     edit_parameters(run_folder, change)

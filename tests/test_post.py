@@ -81,18 +81,24 @@ def test_noise_post_garbled_input_fails(tmp_path, name, text):
     assert result.stdout == ""
 
 
-def write_hit_wave(folder, tots_ns, vdd=1.2, arrival=150e-9):
-    """HIT as the tot deck writes it: one pulse for each charge, every 8 us from 10 us."""
+def pulse_lines(rises, tots_ns, stop, vdd):
     time, hit = [0.0], [0.0]
-    for index, tot in enumerate(tots_ns):
-        rise = 10e-6 + index * 8e-6 + arrival
+    for rise, tot in zip(rises, tots_ns):
         fall = rise + tot * 1e-9
         time += [rise - 1e-9, rise + 1e-9, fall - 1e-9, fall + 1e-9]
         hit += [0.0, vdd, vdd, 0.0]
-    time.append(90e-6)
+    time.append(stop)
     hit.append(0.0)
-    lines = [f" {t:.12e}  {h:.6e}" for t, h in zip(time, hit)]
-    (folder / "tot_wave.txt").write_text("\n".join(lines) + "\n")
+    return "\n".join(f" {t:.12e}  {h:.6e}" for t, h in zip(time, hit)) + "\n"
+
+
+def write_hit_wave(folder, tots_ns, vdd=1.2, arrival=150e-9, train_ns=None):
+    """HIT as the tot deck writes it: each charge alone at 2 us, then the train, every 8 us from 10 us."""
+    for charge, tot in zip(CHARGES, tots_ns):
+        (folder / f"tot_single_{charge:.0f}.txt").write_text(pulse_lines([2e-6 + arrival], [tot], 9e-6, vdd))
+    rises = [10e-6 + index * 8e-6 + arrival for index in range(len(tots_ns))]
+    train = tots_ns if train_ns is None else train_ns
+    (folder / "tot_wave.txt").write_text(pulse_lines(rises, train, 90e-6, vdd))
 
 
 def run_tot(folder, vdd="1.2"):
@@ -107,6 +113,15 @@ def test_tot_post_straight_line(tmp_path):
     assert values["linearity_pct"] == pytest.approx(0.0, abs=1e-3)
     assert values["tot_3000e_ns"] == pytest.approx(1250.0, rel=1e-4)
     assert values["tot_300e_ns"] == pytest.approx(170.0, rel=1e-4)
+    assert values["train_tot_3000e_change_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_tot_post_train_against_single_pulses(tmp_path):
+    single = 50.0 + 0.4 * CHARGES
+    write_hit_wave(tmp_path, single, train_ns=single * 0.95)
+    values = figures(run_tot(tmp_path))
+    assert values["linearity_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert values["train_tot_3000e_change_pct"] == pytest.approx(-5.0, abs=0.01)
 
 
 def test_tot_post_discharge_law(tmp_path):
@@ -121,18 +136,29 @@ def test_tot_post_discharge_law(tmp_path):
 def test_tot_post_missing_file_fails(tmp_path):
     result = run_tot(tmp_path)
     assert result.returncode != 0
+    assert "tot_single_300.txt" in result.stderr
+    write_hit_wave(tmp_path, 50.0 + 0.4 * CHARGES)
+    (tmp_path / "tot_wave.txt").unlink()
+    result = run_tot(tmp_path)
+    assert result.returncode != 0
     assert "tot_wave.txt" in result.stderr
 
 
 def test_tot_post_missing_pulse_fails(tmp_path):
     write_hit_wave(tmp_path, 50.0 + 0.4 * CHARGES)
+    (tmp_path / "tot_single_1200.txt").write_text(" 0.0  0.0\n 9.0e-06  0.0\n")
+    result = run_tot(tmp_path)
+    assert result.returncode != 0
+    assert "no rising edge" in result.stderr
+
+    write_hit_wave(tmp_path, 50.0 + 0.4 * CHARGES)
     lines = (tmp_path / "tot_wave.txt").read_text().splitlines()
-    # the fourth pulse (1200 e-) is dropped, so its window holds no rising edge
+    # the fourth pulse of the train (1200 e-) is dropped, so its window holds no rising edge
     del lines[13:17]
     (tmp_path / "tot_wave.txt").write_text("\n".join(lines) + "\n")
     result = run_tot(tmp_path)
     assert result.returncode != 0
-    assert "no rising edge" in result.stderr
+    assert "no hit for 1200 e- in the train" in result.stderr
 
 
 def test_tot_post_needs_the_supply(tmp_path):
@@ -153,7 +179,8 @@ def test_tot_post_needs_the_supply(tmp_path):
     " 1.0e-05  0.0\n 9.0e-05  0.0\n",
 ])
 def test_tot_post_garbled_input_fails(tmp_path, text):
-    (tmp_path / "tot_wave.txt").write_text(text)
+    write_hit_wave(tmp_path, 50.0 + 0.4 * CHARGES)
+    (tmp_path / "tot_single_300.txt").write_text(text)
     result = run_tot(tmp_path)
     assert result.returncode != 0
     assert result.stderr.startswith("tot_post:")

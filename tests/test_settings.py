@@ -20,7 +20,7 @@ def test_garbled_numbers_fail():
 
 def test_project_settings_hold_the_bench_values():
     values = read(PATH)
-    for name in ("vbl", "vth_offset", "ib_csa", "ib_cas", "ib_fb", "ib_disc", "ib_dac", "ref_r", "trim_r"):
+    for name in ("vbl", "ib_csa", "ib_cas", "ib_fb", "ib_disc", "ib_dac", "ib_th", "ref_r", "trim_r"):
         assert name in values
     assert 0.3 <= values["vbl"] <= 0.5
 

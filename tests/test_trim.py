@@ -6,83 +6,112 @@ from loipix.trim import dispersion, find_trip, pick_code, pulse_threshold, thres
 
 VDD = 1.2
 LEVEL = VDD / 2
-BASELINE = 0.400
-NOMINAL = 0.414
-GAIN = 70e-6
+BL = 0.400
+GAIN = 60e-6
+HYSTERESIS = 1.5e-3
 
 
-def comparator(vth, switch):
-    """HIT of a comparator with OUT at rest that switches when VTH passes switch, 0.2 mV wide."""
-    return VDD / (1 + np.exp((vth - switch) / 0.2e-3))
+def comparator(difference, switch):
+    """HIT of a discriminator that switches when OUT - BL passes switch, 0.2 mV wide."""
+    return VDD / (1 + np.exp(-(difference - switch) / 0.2e-3))
 
 
-def downward_sweep(trip, start=0.440, stop=0.360, step=0.5e-3):
-    vth = np.arange(start, stop - step / 2, -step)
-    return vth, comparator(vth, trip)
+def rising_sweep(trip, start=-0.035, stop=0.050, step=0.25e-3):
+    """OUT, BL and HIT in time order while OUT rises over a BL that creeps up behind it."""
+    out = BL + np.arange(start, stop + step / 2, step)
+    bl = BL + 0.1 * (out - out[0])
+    return out, bl, comparator(out - bl, trip)
 
 
-def test_trip_of_a_downward_sweep():
-    vth, hit = downward_sweep(0.3973)
-    assert find_trip(vth, hit, LEVEL) == pytest.approx(0.3973, abs=20e-6)
+def test_trip_of_a_rising_sweep():
+    out, bl, hit = rising_sweep(12.0e-3)
+    assert find_trip(out, bl, hit, LEVEL) == pytest.approx(12.0e-3, abs=20e-6)
 
 
-def test_trip_is_the_same_listed_from_either_end():
-    vth, hit = downward_sweep(0.3973)
-    assert find_trip(vth[::-1], hit[::-1], LEVEL) == pytest.approx(find_trip(vth, hit, LEVEL), abs=1e-12)
+def test_negative_trip():
+    out, bl, hit = rising_sweep(-21.3e-3)
+    assert find_trip(out, bl, hit, LEVEL) == pytest.approx(-21.3e-3, abs=20e-6)
 
 
 def test_trip_is_the_rising_edge_not_the_release():
-    # HIT rises at 398 mV on the way down and is only released at 402 mV on the way back up
-    down = np.arange(0.430, 0.370, -0.25e-3)
-    up = down[::-1]
-    vth = np.concatenate((down, up))
-    hit = np.concatenate((comparator(down, 0.398), comparator(up, 0.402)))
-    assert find_trip(vth, hit, LEVEL) == pytest.approx(0.398, abs=20e-6)
+    # HIT rises at +10 mV on the way up and is only released 1.5 mV lower on the way down
+    up = np.arange(-0.020, 0.030, 0.25e-3)
+    down = up[::-1]
+    difference = np.concatenate((up, down))
+    hit = np.concatenate((comparator(up, 10e-3), comparator(down, 10e-3 - HYSTERESIS)))
+    out = BL + difference
+    assert find_trip(out, np.full_like(out, BL), hit, LEVEL) == pytest.approx(10e-3, abs=20e-6)
+
+
+def test_falling_edge_is_not_a_trip():
+    # listed backwards, the sweep starts with HIT high and shows only a falling edge
+    out, bl, hit = rising_sweep(12.0e-3)
+    with pytest.raises(MeasurementError):
+        find_trip(out[::-1], bl[::-1], hit[::-1], LEVEL)
 
 
 def test_first_rising_edge_wins():
-    vth, hit = downward_sweep(0.398)
-    dip = (vth < 0.3905) & (vth > 0.3895)
+    out, bl, hit = rising_sweep(12.0e-3)
+    difference = out - bl
+    dip = (difference > 0.0195) & (difference < 0.0205)
     hit[dip] = 0.0
-    assert find_trip(vth, hit, LEVEL) == pytest.approx(0.398, abs=20e-6)
+    assert find_trip(out, bl, hit, LEVEL) == pytest.approx(12.0e-3, abs=20e-6)
 
 
 def test_sweep_without_trip_fails():
-    vth, hit = downward_sweep(0.300)
+    out, bl, hit = rising_sweep(0.080)
     with pytest.raises(MeasurementError, match="never rises"):
-        find_trip(vth, hit, LEVEL)
+        find_trip(out, bl, hit, LEVEL)
 
 
 def test_sweep_starting_with_hit_high_fails():
-    vth, hit = downward_sweep(0.450)
+    out, bl, hit = rising_sweep(-0.040)
     with pytest.raises(MeasurementError, match="already high"):
-        find_trip(vth, hit, LEVEL)
+        find_trip(out, bl, hit, LEVEL)
+
+
+def test_sweep_that_never_rises_fails():
+    out, bl, hit = rising_sweep(12.0e-3)
+    with pytest.raises(MeasurementError, match="never rises over"):
+        find_trip(np.full_like(out, BL), bl, hit * 0, LEVEL)
 
 
 def test_inverted_hit_fails():
-    vth, hit = downward_sweep(0.3973)
+    out, bl, hit = rising_sweep(12.0e-3)
     with pytest.raises(MeasurementError):
-        find_trip(vth, VDD - hit, LEVEL)
+        find_trip(out, bl, VDD - hit, LEVEL)
 
 
-def test_offset_free_pixel_reads_the_nominal_threshold():
-    assert threshold_e(NOMINAL, BASELINE, GAIN) == pytest.approx(200.0, rel=1e-9)
+@pytest.mark.parametrize("garble", [
+    lambda out, bl, hit: (out[:-1], bl, hit),
+    lambda out, bl, hit: (out, bl[:, None], hit),
+    lambda out, bl, hit: (out[:1], bl[:1], hit[:1]),
+    lambda out, bl, hit: (np.where(np.arange(len(out)) == 5, np.nan, out), bl, hit),
+    lambda out, bl, hit: (out, bl, np.where(np.arange(len(hit)) == 5, np.inf, hit)),
+])
+def test_garbled_sweep_fails(garble):
+    with pytest.raises(MeasurementError):
+        find_trip(*garble(*rising_sweep(12.0e-3)), LEVEL)
 
 
-def test_trip_below_nominal_reads_a_higher_threshold():
-    shifted = threshold_e(NOMINAL, BASELINE - 5e-3, GAIN)
-    assert shifted - threshold_e(NOMINAL, BASELINE, GAIN) == pytest.approx(5e-3 / GAIN, rel=1e-9)
-    assert shifted == pytest.approx(271.4, abs=0.1)
+def test_threshold_of_a_known_trip():
+    assert threshold_e(12e-3, GAIN) == pytest.approx(200.0, rel=1e-9)
+
+
+def test_trip_below_bl_reads_a_negative_threshold():
+    assert threshold_e(-7.2e-3, GAIN) == pytest.approx(-120.0, rel=1e-9)
 
 
 def test_threshold_from_a_sweep():
-    vth, hit = downward_sweep(BASELINE - 5e-3)
-    assert threshold_e(NOMINAL, find_trip(vth, hit, LEVEL), GAIN) == pytest.approx(271.4, abs=0.5)
+    out, bl, hit = rising_sweep(25.2e-3)
+    assert threshold_e(find_trip(out, bl, hit, LEVEL), GAIN) == pytest.approx(420.0, abs=0.5)
 
 
-def test_threshold_bad_gain_fails():
+@pytest.mark.parametrize("trip, gain", [(12e-3, 0.0), (12e-3, -60e-6), (12e-3, np.nan), (np.nan, GAIN),
+                                        (np.inf, GAIN)])
+def test_threshold_bad_input_fails(trip, gain):
     with pytest.raises(MeasurementError):
-        threshold_e(NOMINAL, BASELINE, 0.0)
+        threshold_e(trip, gain)
 
 
 THRESHOLDS = {0: 20.0, 1: 80.0, 2: 140.0, 3: 190.0, 4: 260.0, 5: 320.0, 6: 380.0, 7: 440.0}
