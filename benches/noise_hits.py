@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from loipix import model  # noqa: E402
 from loipix.command import environment, pixel_deck, simulate  # noqa: E402
 from loipix.errors import MeasurementError  # noqa: E402
-from loipix.noise import integrate, read_raw  # noqa: E402
+from loipix.noise import device_terminals, integrate, read_raw  # noqa: E402
 from loipix.post import read_number, run_folder  # noqa: E402
 from loipix.settings import read as read_settings  # noqa: E402
 from loipix.spice import SimulationError  # noqa: E402
@@ -79,26 +79,17 @@ echo "$&gain_v_per_e" > noise_gain.txt"""
     simulate(folder, "calibration", pixel_deck(header, netlist, "noise hits, calibration", body, control))
 
 
-def terminals(netlist):
-    """Instance name (lower case) -> its nets, for the devices of a flat netlist."""
-    found = {}
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if words and words[0][0] in "Xx":
-            found[words[0].lower()] = [word.lower() for word in words[1:] if "=" not in word][:-1]
-    return found
-
-
 def parallel_devices(names, netlist):
     """The leakage's shot noise and Mf, the device between OUT and IN, by name or by its nets."""
-    nets = terminals(netlist)
+    nets = device_terminals(Path(netlist).read_text())
     chosen = [name for name in names if name == "onoise_r.xsensor.rshot"]
     for name in names:
         parts = name.split(".")
         if not name.startswith("onoise_n.xpixel.") or len(parts) < 4:
             continue
         instance = parts[-2]
-        drain_source = {nets.get(instance, [None] * 3)[0], nets.get(instance, [None] * 3)[2]}
+        drain, _gate, source = (nets.get(instance, []) + [""] * 3)[:3]
+        drain_source = {drain.lower(), source.lower()}
         if drain_source == {"out", "in"} or parts[-2] == "xmf":
             chosen.append(name)
     if len(chosen) != 2:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from loipix.noise import budget, enc_electrons, integrate, read_raw
+from loipix.noise import budget, device_terminals, enc_electrons, integrate, read_raw
 from loipix.post import read_number, run, run_folder
 from loipix.waveform import read_columns
 
@@ -34,17 +34,6 @@ def main():
             label = device_label(name)
             if label.lower() in terminals:
                 print(f"{label} sits between {', '.join(terminals[label.lower()])}")
-
-
-def device_terminals(text):
-    """Instance name (lower case) -> its nets, for the instances of an extracted netlist."""
-    terminals = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0][0] in "Xx":
-            nets = [word for word in words[1:] if "=" not in word][:-1]
-            terminals[words[0].lower()] = nets
-    return terminals
 
 
 def device_label(name):

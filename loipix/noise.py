@@ -129,3 +129,14 @@ def budget(names, values, f_low=1e3, f_high=100e6):
                                f"the output spectrum to {whole:.4g} V2")
     shares = sorted(((value / whole, name) for name, value in power.items()), reverse=True)
     return [(name, share) for share, name in shares]
+
+
+def device_terminals(text):
+    """Instance name (lower case) -> its nets, for the instances of an extracted netlist."""
+    terminals = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            nets = [word for word in words[1:] if "=" not in word][:-1]
+            terminals[words[0].lower()] = nets
+    return terminals

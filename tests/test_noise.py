@@ -81,3 +81,10 @@ def test_enc():
 def test_enc_bad_gain_fails(gain):
     with pytest.raises(MeasurementError, match="gain"):
         enc_electrons(1.4e-3, gain)
+
+
+def test_device_terminals_of_a_flat_netlist():
+    from loipix.noise import device_terminals
+    text = ("* extracted\nX171 out xfb_xcore_vgf IN VSS sg13_lv_nmos w=0.15u l=10u\n"
+            "Cw1 out VSS 1f\nx2 a b c d sg13_lv_pmos ad=1p\n")
+    assert device_terminals(text) == {"x171": ["out", "xfb_xcore_vgf", "IN", "VSS"], "x2": ["a", "b", "c", "d"]}
