@@ -342,3 +342,9 @@ pixel unless the row says otherwise.
      - The trim bench's check runs inside the search's ngspice run, and the tot bench's ten
        single pulses share one ngspice run.
      - The CI time, printed at the end of `.ci/run`.
+   * - G8
+     - The datasheet gave `arrival_time` and `tot_linearity` without their trim code or full
+       scale; a pixel trimmed to 200 e- takes code 4.
+     - minor
+     - Both documents name code 3 and define full scale.
+     - `doc/datasheet.rst`, `README.md`.

@@ -27,6 +27,10 @@ MATRIX_FIGURES = {"threshold_dispersion": ("threshold_e", "trimmed_static", "sig
                   "threshold_dispersion_untrimmed": ("threshold_e", "untrimmed_static", "sigma"),
                   "trimmed_threshold_centre": ("threshold_e", "trimmed_pulse", "mean")}
 
+# what a row's figure is measured against, where its unit alone does not say it
+ROW_NOTES = {"tot_linearity": "least-squares line through ten even charges from 300 to 3000 e-, "
+                              "full scale the ToT at 3000 e-"}
+
 
 def figures(text):
     """Every "name = number" line of a log, later lines winning."""

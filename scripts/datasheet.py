@@ -16,9 +16,9 @@ sys.path.insert(0, str(ROOT))
 from loipix import model  # noqa: E402
 from loipix.errors import MeasurementError  # noqa: E402
 from loipix.hits import charge_times  # noqa: E402
-from loipix.results import (CORNERS, MATRIX, SCHEMATIC_RUN, SIGNOFF_RUN, figures_of, limit_text,  # noqa: E402
-                            matrix_summary, model_figures, model_values, nested, noise_places, row_values,
-                            run_name, spec_rows)
+from loipix.results import (CORNERS, MATRIX, ROW_NOTES, SCHEMATIC_RUN, SIGNOFF_RUN, figures_of,  # noqa: E402
+                            limit_text, matrix_summary, model_figures, model_values, nested, noise_places,
+                            row_values, run_name, spec_rows)
 from loipix.waveform import read_columns  # noqa: E402
 
 DATASHEET = ROOT / "doc/datasheet.rst"
@@ -87,17 +87,18 @@ def rows_block():
     for row in spec_rows():
         bench = row["figure"].split(".")[0]
         limit = limit_text(row) + (", stretch" if row.get("stretch") else "")
+        name = f"`{row['name']}`" + (f": {ROW_NOTES[row['name']]}" if row["name"] in ROW_NOTES else "")
         first = True
         for source, values in sources.items():
             cells = [values.get((row["name"], corner)) for corner in CORNERS]
             if all(cell is None for cell in cells):
                 continue
             label = "extracted run, block schematic" if source == "extracted" and bench in BLOCK_BENCHES else source
-            lines.append([f"`{row['name']}`" if first else "", limit if first else "", row.get("unit", "") if first else "",
+            lines.append([name if first else "", limit if first else "", row.get("unit", "") if first else "",
                           label] + [number(cell) for cell in cells])
             first = False
         if first:
-            lines.append([f"`{row['name']}`", limit, row.get("unit", ""), "not measured", "", "", ""])
+            lines.append([name, limit, row.get("unit", ""), "not measured", "", "", ""])
     return list_table(["Row", "Limit", "Unit", "Source"] + CORNERS, lines, [22, 14, 8, 16, 10, 10, 10])
 
 

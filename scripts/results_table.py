@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from loipix.errors import MeasurementError  # noqa: E402
-from loipix.results import (CORNERS, SCHEMATIC_RUN, SIGNOFF_RUN, limit_text, model_values,  # noqa: E402
-                            row_values, spec_rows)
+from loipix.results import (CORNERS, ROW_NOTES, SCHEMATIC_RUN, SIGNOFF_RUN, limit_text,  # noqa: E402
+                            model_values, row_values, spec_rows)
 
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
@@ -37,7 +37,8 @@ def main():
                 value = values.get((row["name"], corner))
                 cells.append("" if value is None else f"{value:.4g}")
         limit = limit_text(row) + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {row['name']} | {limit} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+        name = row["name"] + (f" ({ROW_NOTES[row['name']]})" if row["name"] in ROW_NOTES else "")
+        lines.append(f"| {name} | {limit} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
 
     readme = ROOT / "README.md"
     text = readme.read_text()
